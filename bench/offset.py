@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# ============================================================================
+# bench/offset.py   Offset after trim, code found at 27 C and 1.8 V
+# ============================================================================
+"""Offset bench of the AZOT core.
+
+One mismatch sample is run twice with the same seed.  The first run, at
+27 C and 1.8 V, holds a zero input at code 4 and then at code 27; the trim
+procedure turns the two offsets into a code.  The second run, at the
+point under test, holds a zero input at that code.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+from azot import trim  # noqa: E402
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+CONTROL = """
+.control
+op
+let start = v(xdut.cmref)
+alterparam cmfb_start = $&start
+reset
+let stop = {cycles}*tclk
+set tstop = "$&stop"
+tran 0.1n $tstop
+let differential = v(outp) - v(outn)
+let tfirst = 1.95*tclk
+let tsecond = {second_cycle}.95*tclk
+meas tran first_v find differential at=$&tfirst
+meas tran second_v find differential at=$&tsecond
+let offset_first_mv = first_v * 1e3
+let offset_second_mv = second_v * 1e3
+print offset_first_mv offset_second_mv
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"offset: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def bits(code, name):
+    return " ".join(f"{name}{bit}={(code >> bit) & 1}" for bit in range(5))
+
+
+def header_at(header, temp, vdd):
+    """The header with the trim search's own temperature and supply."""
+    text = header
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+\s*$", f".param vdd={vdd}", text)
+    if temps != 1 or supplies != 1:
+        fail("the header does not hold exactly one .temp and one vdd line")
+    return text
+
+
+def simulate(name, header, netlist, first, second, cycles, second_cycle):
+    workdir = os.environ["SIGNOFF_DIR"]
+    root = os.getcwd()
+    header_path = os.path.join(workdir, f"{name}.header.spice")
+    with open(header_path, "w") as stream:
+        stream.write(header)
+    deck = os.path.join(workdir, f"{name}.sp")
+    with open(deck, "w") as stream:
+        stream.write(f"* AZOT offset bench, {name} run\n")
+        stream.write(f".include {header_path}\n.include {netlist}\n")
+        stream.write(f".include {root}/spice/azot_core.spice\n")
+        stream.write(f".include {root}/bench/offset_circuit.spice\n")
+        stream.write(f".param {bits(first, 'first')}\n.param {bits(second, 'second')}\n")
+        stream.write(CONTROL.format(cycles=cycles, second_cycle=second_cycle))
+
+    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
+        stream.write(SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
+        stream.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        fail(f"ngspice exited {run.returncode} in the {name} run")
+    if re.search(r"(?mi)^\s*error", run.stdout + run.stderr):
+        fail(f"ngspice reported an error in the {name} run, see {name}.log")
+
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    values = [figures.get("offset_first_mv"), figures.get("offset_second_mv")]
+    if any(value is None or not math.isfinite(value) for value in values):
+        fail(f"the {name} run printed no offsets, see {name}.log")
+    return values
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    with open(os.environ["SIGNOFF_HEADER"]) as stream:
+        header = stream.read()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # trim search at 27 C and 1.8 V
+    low, high = simulate("search", header_at(header, 27, 1.8), netlist,
+                         trim.CODE_LOW, trim.CODE_HIGH, cycles=4, second_cycle=3)
+    try:
+        code = trim.trim_code(low, high)
+    except trim.TrimError as error:
+        fail(f"trim refused the part: {error}")
+
+    # the found code at the point
+    first, second = simulate("point", header, netlist, code, code, cycles=3, second_cycle=2)
+    print(f"offset_code4_mv = {low:.4f}")
+    print(f"offset_code27_mv = {high:.4f}")
+    print(f"trim_code = {code}")
+    print(f"trimmed_mv = {second:.4f}")
+
+
+if __name__ == "__main__":
+    main()

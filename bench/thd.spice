@@ -1,0 +1,95 @@
+* AZOT thd bench: coherent full-scale sine at bin 31 of 64
+* ============================================================================
+* thd.spice   Full-scale sine, 64 held samples for the spectrum
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include spice/azot_core.spice
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param fclk    = 5e6
+.param tclk    = {1/fclk}
+.param fs      = 0.6
+.param fin     = {31*fclk/64}
+.param warmup  = 2
+.csparam tclk   = {tclk}
+.csparam warmup = {warmup}
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+vdd    vdd   0 {vdd}
+vvcm   vcm   0 {vcm}
+vvrefp vrefp 0 {vrefp}
+vvrefn vrefn 0 {vrefn}
+
+vclk  clk_src 0 pulse({vdd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk  clk_src clk 200
+
+vinp  inp_src 0 sin({vicm}  {fs/2} {fin} 0 0 20)
+vinn  inn_src 0 sin({vicm} {-fs/2} {fin} 0 0 20)
+rinp  inp_src inp 100
+rinn  inn_src inn 100
+
+* Trim code 16
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+xdut inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4 vdd 0
++    azot_core
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ----------------------------------------------------------------------------
+* Initial state
+* ----------------------------------------------------------------------------
+* The CMFB capacitors hold the common mode as charge, which an operating
+* point cannot find. The run starts from their settled state: cmfb at the
+* replica level and both outputs at vcm.
+.param cmfb_start = 0.7
+.ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
+
+* ----------------------------------------------------------------------------
+* Save
+* ----------------------------------------------------------------------------
+.save v(xdut.cmref) v(outp) v(outn)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+* Each sample is read 90 % into its hold and written for the spectrum.
+.control
+op
+let start = v(xdut.cmref)
+alterparam cmfb_start = $&start
+reset
+let stop = (warmup + 64) * tclk
+set tstop = "$&stop"
+tran 0.1n $tstop
+let differential = v(outp) - v(outn)
+set tranplot = $curplot
+let held = vector(64)
+let sample = 0
+while sample < 64
+  let tread = (warmup + sample + 0.5 + 0.45) * tclk
+  meas tran value find differential at=$&tread
+  let held[sample] = value
+  let sample = sample + 1
+end
+setplot new
+let held = {$tranplot}.held
+let index = vector(64)
+setscale index
+wrdata samples.txt held
+.endc
+.end
