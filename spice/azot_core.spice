@@ -23,7 +23,8 @@ xtop   top_p top_n vcmx p1e vss                azot_switches
 * Hold amplifier
 * ----------------------------------------------------------------------------
 * Each capacitor flips round to the output of its own sign, so top_p is
-* the inverting input for outp.
+* the inverting input for outp. The boost side (vin) of every switch faces
+* the driven node, because it carries the boost capacitor's bottom plate.
 xsfa_p outp bot_p p2 p2b vdd vss               azot_bootstrap
 xsfa_n outn bot_n p2 p2b vdd vss               azot_bootstrap
 xsho   outp outn p1 p1b vdd vss                azot_bootstrap

@@ -1,0 +1,68 @@
+.. ============================================================================
+.. failures.rst   Design failures and their fixes
+.. ============================================================================
+
+Design failures
+===============
+
+Each note gives what failed, its cause and its fix. Figures are from
+schematic simulation.
+
+1. CMFB state lost in the operating point
+-----------------------------------------
+
+The first whole-circuit runs started with the output common mode near 0 V
+and took more than ten cycles to recover, so every held value of the
+function bench was wrong. The CMFB keeps the common mode as charge on Cc and
+Cr, and an operating point has no way to find it. The benches now start
+from the settled state: ``cmfb`` at the replica level ``cmref`` from a first
+operating point, and both outputs at vcm. Start-up from an all-zero state is
+judged by the startup bench alone.
+
+2. Replica of the common-mode reference rang at 250 MHz
+-------------------------------------------------------
+
+With the clock stopped in track, ``cmref`` swung from 0.37 to 0.89 V and the
+output common mode moved by 20 mV at 250 MHz. The cascoded replica diode of
+the OTA (drain of the cascode to the gate of the sink) forms a two-pole loop,
+and the CMFB kicks the node every cycle. A 0.2 pF MIM now holds ``cmref``.
+The loop bench measures the common-mode loop in track as well, because the
+AC loop of the hold phase did not show this.
+
+3. Output common mode moved between track and hold
+--------------------------------------------------
+
+The cmfb bench read 14 to 30 mV of common-mode error at the end of every
+hold at tt, against 15 mV. Cr was refreshed in hold and shared with Cc in
+track, so the loop corrected the track level, and the hold level moved by
+the change of sink current between the two phases divided by the Cc to
+``cmfb`` pin divider (about 1/3). Cr now shares with Cc in hold and is
+refreshed in track, and the error fell to 2.8 mV at tt.
+
+4. OTA gain collapsed at the swing edges at ss_hot
+--------------------------------------------------
+
+The first OTA gave 44.7 dB at 0.8 +- 0.3 V per side at ss_hot, against 62
+dB. The PMOS cascode went into triode at 1.1 V because its bias diode left
+the current source 0.4 V of Vds when hot. The PMOS cascodes are now boosted
+and biased by a diode stacked on a triode device, which holds the source's
+Vds at Vdsat plus 60 to 100 mV at every corner. The NMOS cascodes were
+boosted already. The gain at the swing edges is now 72.9 dB at ss_hot.
+
+5. Clock feedthrough stressed the bootstrapped switch
+-----------------------------------------------------
+
+In the first bootstrapped switch the resting internal nodes were tied to
+the rails, so clock feedthrough pushed three 1.8 V devices 20 to 55 mV past
+vdd, and the M5 release device 200 mV past it at ss_cold. The gate discharge
+now drains into the ``on`` line and the M5 release pulls up from ``onb``, so
+those nodes follow the clock edges. About 1.2 mV of excess is left for a few
+picoseconds at the ``on`` edge and is listed as open.
+
+6. Clock gap short at ff_cold
+-----------------------------
+
+With every switch of the core as its load, p2 rose 0.53 ns after p1 fell at
+ff_cold, against 0.5 ns. The two feedback inverters that set this gap were
+lengthened from 0.5 to 0.6 um, which gives 0.59 ns at ff_cold and 1.2 ns at
+ss_cold.
