@@ -14,32 +14,32 @@
 .param fclk  = 5e6
 .param tclk  = {1/fclk}
 .param fs    = 0.6
+.param shift = 0
 .csparam tclk = {tclk}
+.csparam fs   = {fs}
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd   0 {vdd}
-vvcm   vcm   0 {vcm}
-vvrefp vrefp 0 {vrefp}
-vvrefn vrefn 0 {vrefn}
+.include bench/references.spice
 
 * Clock high is track, every falling edge samples.
 vclk  clk_src 0 pulse({vdd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk  clk_src clk 200
 
-* Five levels of -FS to +FS differential, two cycles each after two more
-* at the first level.
-vinp  inp_src 0 pwl(0 {vicm-fs/2}
-+  {2*tclk+5n} {vicm-fs/2}  {2*tclk+7n} {vicm-fs/4}
-+  {4*tclk+5n} {vicm-fs/4}  {4*tclk+7n} {vicm}
-+  {6*tclk+5n} {vicm}       {6*tclk+7n} {vicm+fs/4}
-+  {8*tclk+5n} {vicm+fs/4}  {8*tclk+7n} {vicm+fs/2})
-vinn  inn_src 0 pwl(0 {vicm+fs/2}
-+  {2*tclk+5n} {vicm+fs/2}  {2*tclk+7n} {vicm+fs/4}
-+  {4*tclk+5n} {vicm+fs/4}  {4*tclk+7n} {vicm}
-+  {6*tclk+5n} {vicm}       {6*tclk+7n} {vicm-fs/4}
-+  {8*tclk+5n} {vicm-fs/4}  {8*tclk+7n} {vicm-fs/2})
+* Five levels of -FS to +FS differential, two cycles each, on a common mode
+* of vicm + shift.
+vinp  inp_src 0 pwl(0 {vicm+shift-fs/2}
++  {2*tclk+5n} {vicm+shift-fs/2}  {2*tclk+7n} {vicm+shift-fs/4}
++  {4*tclk+5n} {vicm+shift-fs/4}  {4*tclk+7n} {vicm+shift}
++  {6*tclk+5n} {vicm+shift}       {6*tclk+7n} {vicm+shift+fs/4}
++  {8*tclk+5n} {vicm+shift+fs/4}  {8*tclk+7n} {vicm+shift+fs/2})
+vinn  inn_src 0 pwl(0 {vicm+shift+fs/2}
++  {2*tclk+5n} {vicm+shift+fs/2}  {2*tclk+7n} {vicm+shift+fs/4}
++  {4*tclk+5n} {vicm+shift+fs/4}  {4*tclk+7n} {vicm+shift}
++  {6*tclk+5n} {vicm+shift}       {6*tclk+7n} {vicm+shift-fs/4}
++  {8*tclk+5n} {vicm+shift-fs/4}  {8*tclk+7n} {vicm+shift-fs/2})
 rinp  inp_src inp 100
 rinn  inn_src inn 100
 
@@ -76,39 +76,70 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
+* Each level is read 90 % into its second hold, at vicm, vicm - 0.1 V and
+* vicm + 0.1 V. The run is refused when the levels read do not reach both
+* ends of full scale.
 .control
 op
 let start = v(xdut.cmref)
 alterparam cmfb_start = $&start
 reset
-let stop = 12*tclk
+let stop = 10*tclk
 set tstop = "$&stop"
-tran 0.1n $tstop
-let differential = v(outp) - v(outn)
-let driven = v(inp_src) - v(inn_src)
+set worst = 0
+set lowest = 1
+set highest = -1
+set power = 0
+set first = 1
+foreach offset 0 -0.1 0.1
+  alterparam shift = $offset
+  reset
+  tran 0.1n $tstop
+  let differential = v(outp) - v(outn)
+  let driven = v(inp_src) - v(inn_src)
 
-* held error, read 90 % into the second hold of each level
-let worst = 0
-let level = 0
-while level < 5
-  let tread = (2*level + 3.5 + 0.45) * tclk
-  meas tran held find differential at=$&tread
-  meas tran given find driven at=$&tread
-  let error = abs(held - given)
-  if error > worst
-    let worst = error
+  * held error of each level
+  let level = 0
+  while level < 5
+    let tread = (2*level + 1.95) * tclk
+    meas tran held find differential at=$&tread
+    meas tran given find driven at=$&tread
+    let error = abs(held - given)
+    if error > $worst
+      set worst = "$&error"
+    end
+    if given < $lowest
+      set lowest = "$&given"
+    end
+    if given > $highest
+      set highest = "$&given"
+    end
+    let level = level + 1
   end
-  let level = level + 1
+
+  * power from every supply and reference pin, at vicm
+  if $first
+    let supply = -(v(vdd)*i(vdd) + v(vcm)*i(vvcm) + v(vrefp)*i(vvrefp) + v(vrefn)*i(vvrefn))
+    let tstart = 2*tclk
+    let tend = 10*tclk
+    meas tran average avg supply from=$&tstart to=$&tend
+    set power = "$&average"
+    set first = 0
+  end
 end
-let held_error_mv = worst * 1e3
 
-* power from every supply and reference pin
-let supply = -(v(vdd)*i(vdd) + v(vcm)*i(vvcm) + v(vrefp)*i(vvrefp) + v(vrefn)*i(vvrefn))
-let tstart = 2*tclk
-let tstop = 12*tclk
-meas tran power avg supply from=$&tstart to=$&tstop
-let power_mw = power * 1e3
-
-print held_error_mv power_mw
+let held_error_mv = $worst * 1e3
+let power_mw = $power * 1e3
+let lowest_mv = $lowest * 1e3
+let highest_mv = $highest * 1e3
+if $lowest > -fs + 1e-3
+  echo "error: the lowest level read is $&lowest_mv mV, not -FS"
+else
+  if $highest < fs - 1e-3
+    echo "error: the highest level read is $&highest_mv mV, not +FS"
+  else
+    print held_error_mv power_mw lowest_mv highest_mv
+  end
+end
 .endc
 .end

@@ -44,7 +44,7 @@ xbias  ibias vcmx vdd 0                          azot_bias
 xota   top_n top_p outp outn cmfb cmref ibias vdd 0  azot_ota
 xcs    top_p bot_p top_n bot_n 0                 azot_sampcap
 xtop   top_p top_n vcmx p1e 0                    azot_switches
-xdac   top_p top_n trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcmx p1 p2 vdd 0
+xdac   top_p top_n trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcmx p1 p2 p1b vdd 0
 +      azot_trimdac
 xcmfb  loadp loadn vcm cmref cmfb p1 p1b p2 p2b vdd 0  azot_cmfb
 

@@ -74,6 +74,7 @@ def simulate(name, header, netlist, first, second, cycles, second_cycle):
         stream.write(f"* AZOT offset bench, {name} run\n")
         stream.write(f".include {header_path}\n.include {netlist}\n")
         stream.write(f".include {root}/spice/azot_core.spice\n")
+        stream.write(f".include {root}/bench/references.spice\n")
         stream.write(f".include {root}/bench/offset_circuit.spice\n")
         stream.write(f".param {bits(first, 'first')}\n.param {bits(second, 'second')}\n")
         stream.write(CONTROL.format(cycles=cycles, second_cycle=second_cycle))

@@ -23,9 +23,7 @@
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd   0 {vdd}
-vvcm   vcm   0 {vcm}
-vvrefp vrefp 0 {vrefp}
-vvrefn vrefn 0 {vrefn}
+.include bench/references.spice
 
 * Two normal cycles, then a track phase and a hold stretched to tlong.
 vclk  clk_src 0 pwl(0 {vdd}

@@ -19,9 +19,7 @@
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd   0 {vdd}
-vvcm   vcm   0 {vcm}
-vvrefp vrefp 0 {vrefp}
-vvrefn vrefn 0 {vrefn}
+.include bench/references.spice
 
 vclk  clk_src 0 pulse({vdd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk  clk_src clk 200

@@ -34,7 +34,7 @@ xcmfb  outp outn vcm cmref cmfb p1 p1b p2 p2b vdd vss  azot_cmfb
 * ----------------------------------------------------------------------------
 * Offset trim
 * ----------------------------------------------------------------------------
-xdac   top_p top_n trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcmx p1 p2 vdd vss
+xdac   top_p top_n trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcmx p1 p2 p1b vdd vss
 +      azot_trimdac
 
 * ----------------------------------------------------------------------------

@@ -17,6 +17,7 @@ C {devices/iopin.sym} -40 -40 0 0 {name=p9 lab=vrefn}
 C {devices/iopin.sym} -40 -20 0 0 {name=p10 lab=vcmx}
 C {devices/ipin.sym} -40 0 0 0 {name=p11 lab=p1}
 C {devices/ipin.sym} -40 20 0 0 {name=p12 lab=p2}
+C {devices/ipin.sym} -40 30 0 0 {name=p15 lab=p1b}
 C {devices/iopin.sym} -40 40 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -40 60 0 0 {name=p14 lab=vss}
 T {Code complement for the N side} 100 110 0 0 0.3 0.3 {}
@@ -71,13 +72,14 @@ C {devices/lab_pin.sym} 2560 170 0 1 {name=l37 sig_type=std_logic lab=trimb4}
 C {devices/lab_pin.sym} 2520 200 0 0 {name=l38 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 2560 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2560 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {P side: plates at vrefp in track, to vrefn in hold where the bit is set} 100 310 0 0 0.3 0.3 {}
+T {P side: plates at vrefp in track, to vrefn in hold where the bit is set.
+The vrefp reset follows p1 and the vrefn path p2, so the two never conduct together.} 100 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M11 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l42 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l42 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l43 sig_type=std_logic lab=dp0}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {lvt, vrefp is 1.1 V} 240 350 0 0 0.2 0.2 {}
+T {lvt, vrefp is 1.1 V, on in p1 only} 240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 370 0 1 {name=l45 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l46 sig_type=std_logic lab=trim0}
@@ -96,7 +98,7 @@ C {devices/lab_pin.sym} 1000 430 0 1 {name=l55 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1000 400 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 400 0 0 {name=M15 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l57 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l58 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l58 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l59 sig_type=std_logic lab=dp1}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -116,7 +118,7 @@ C {devices/lab_pin.sym} 2040 430 0 1 {name=l71 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 2040 400 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 400 0 0 {name=M19 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2300 370 0 1 {name=l73 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 2260 400 0 0 {name=l74 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 2260 400 0 0 {name=l74 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 2300 430 0 1 {name=l75 sig_type=std_logic lab=dp2}
 C {devices/lab_pin.sym} 2300 400 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 400 0 0 {name=M20 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -136,7 +138,7 @@ C {devices/lab_pin.sym} 3080 430 0 1 {name=l87 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 3080 400 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 400 0 0 {name=M23 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3340 370 0 1 {name=l89 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 3300 400 0 0 {name=l90 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 3300 400 0 0 {name=l90 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 3340 430 0 1 {name=l91 sig_type=std_logic lab=dp3}
 C {devices/lab_pin.sym} 3340 400 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 400 0 0 {name=M24 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -156,7 +158,7 @@ C {devices/lab_pin.sym} 4120 430 0 1 {name=l103 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 4120 400 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 400 0 0 {name=M27 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4380 370 0 1 {name=l105 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 4340 400 0 0 {name=l106 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 4340 400 0 0 {name=l106 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 4380 430 0 1 {name=l107 sig_type=std_logic lab=dp4}
 C {devices/lab_pin.sym} 4380 400 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4620 400 0 0 {name=M28 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -304,7 +306,7 @@ T {estimated wiring} 1800 1350 0 0 0.2 0.2 {}
 T {N side: plates at vrefp in track, to vrefn in hold where the bit is set} 100 1510 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1600 0 0 {name=M32 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1570 0 1 {name=l199 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 180 1600 0 0 {name=l200 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l200 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 220 1630 0 1 {name=l201 sig_type=std_logic lab=dn0}
 C {devices/lab_pin.sym} 220 1600 0 1 {name=l202 sig_type=std_logic lab=vdd}
 T {lvt, vrefp is 1.1 V} 240 1550 0 0 0.2 0.2 {}
@@ -326,7 +328,7 @@ C {devices/lab_pin.sym} 1000 1630 0 1 {name=l213 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1000 1600 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1600 0 0 {name=M36 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1570 0 1 {name=l215 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l216 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l216 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 1260 1630 0 1 {name=l217 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 1260 1600 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1600 0 0 {name=M37 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -346,7 +348,7 @@ C {devices/lab_pin.sym} 2040 1630 0 1 {name=l229 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 2040 1600 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 1600 0 0 {name=M40 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2300 1570 0 1 {name=l231 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 2260 1600 0 0 {name=l232 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 2260 1600 0 0 {name=l232 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 2300 1630 0 1 {name=l233 sig_type=std_logic lab=dn2}
 C {devices/lab_pin.sym} 2300 1600 0 1 {name=l234 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2540 1600 0 0 {name=M41 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -366,7 +368,7 @@ C {devices/lab_pin.sym} 3080 1630 0 1 {name=l245 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 3080 1600 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 1600 0 0 {name=M44 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3340 1570 0 1 {name=l247 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 3300 1600 0 0 {name=l248 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 3300 1600 0 0 {name=l248 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 3340 1630 0 1 {name=l249 sig_type=std_logic lab=dn3}
 C {devices/lab_pin.sym} 3340 1600 0 1 {name=l250 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 1600 0 0 {name=M45 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -386,7 +388,7 @@ C {devices/lab_pin.sym} 4120 1630 0 1 {name=l261 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 4120 1600 0 1 {name=l262 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 1600 0 0 {name=M48 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4380 1570 0 1 {name=l263 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 4340 1600 0 0 {name=l264 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 4340 1600 0 0 {name=l264 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 4380 1630 0 1 {name=l265 sig_type=std_logic lab=dn4}
 C {devices/lab_pin.sym} 4380 1600 0 1 {name=l266 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4620 1600 0 0 {name=M49 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
