@@ -8,7 +8,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG   = signoff/azot.toml
 
-.PHONY: all netlist pytest signoff test typical clean
+.PHONY: all netlist layout plots pytest signoff test typical crossings clean
 
 all: netlist
 
@@ -27,19 +27,48 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Magic exits 0 after a script error, so the GDS is removed first and checked.
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = azot_sampcap
+GDS     = $(LAYOUTS:%=build/gds/%.gds)
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+plots: doc/azot_sampcap.png
+
+doc/%.png: build/gds/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 test: pytest signoff
 
-typical: netlist
+typical: netlist layout
 	signoff sim $(CONFIG) function --corner tt
+
+# Corners outside the sign-off box, recorded in doc/crossings.rst
+crossings: netlist
+	signoff sim signoff/crossings.toml startup loop clocks trim step cmfb \
+	    --out build/crossings
+	python3 doc/crossings.py signoff/crossings.toml build/crossings > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -256,24 +256,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1800 0 0 {name=C80 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 2540 1770 0 1 {name=l159 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 2540 1830 0 1 {name=l160 sig_type=std_logic lab=bot_n}
 T {Dummy ring, both plates grounded} 100 1910 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=C81 model=cap_mim_m3_1 W=3.39 L=3.39 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=C81 model=cap_mim_m3_1 W=3.39 L=3.39 MF=40 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1970 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 2030 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {edge dummies} 240 1950 0 0 0.2 0.2 {}
-T {Estimated wire loads until the array is drawn} 100 2110 0 0 0.3 0.3 {}
-C {devices/capa.sym} 200 2200 0 0 {name=C82 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 2170 0 1 {name=l163 sig_type=std_logic lab=bot_p}
-C {devices/lab_pin.sym} 200 2230 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {met3 plate to substrate} 240 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 2200 0 0 {name=C83 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 2170 0 1 {name=l165 sig_type=std_logic lab=bot_n}
-C {devices/lab_pin.sym} 460 2230 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {met3 plate to substrate} 500 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 2200 0 0 {name=C84 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 2170 0 1 {name=l167 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 720 2230 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {top plate routing} 760 2150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 980 2200 0 0 {name=C85 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 2170 0 1 {name=l169 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 980 2230 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {top plate routing} 1020 2150 0 0 0.2 0.2 {}
+T {ring around the 8 x 10 array} 240 1950 0 0 0.2 0.2 {}
