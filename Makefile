@@ -7,6 +7,8 @@ CELLS    = azot_bootstrap azot_sampcap azot_switches azot_ota azot_cmfb \
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG   = signoff/azot.toml
+CONFIGS  = $(CONFIG) signoff/azot_sampcap.toml signoff/azot_bootstrap.toml \
+           signoff/crossings.toml
 
 .PHONY: all netlist layout plots pytest signoff test typical crossings clean
 
@@ -32,7 +34,7 @@ build/netlist/%.spice: xschem/%.sch
 # Magic exits 0 after a script error, so the GDS is removed first and checked.
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = azot_sampcap
+LAYOUTS = azot_sampcap azot_bootstrap
 GDS     = $(LAYOUTS:%=build/gds/%.gds)
 
 layout: $(GDS)
@@ -43,7 +45,7 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1 < /dev/null
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
-plots: doc/azot_sampcap.png
+plots: doc/azot_sampcap.png doc/azot_bootstrap.png
 
 doc/%.png: build/gds/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
@@ -55,8 +57,12 @@ doc/%.png: build/gds/%.gds layout/plot.py
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration runs, and the target fails after the last one if any
+# of them failed.
 signoff: netlist layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 
@@ -64,7 +70,7 @@ typical: netlist layout
 	signoff sim $(CONFIG) function --corner tt
 
 # Corners outside the sign-off box, recorded in doc/crossings.rst
-crossings: netlist
+crossings: netlist layout
 	signoff sim signoff/crossings.toml startup loop clocks trim step cmfb \
 	    --out build/crossings
 	python3 doc/crossings.py signoff/crossings.toml build/crossings > build/crossings.rst

@@ -13,7 +13,7 @@ T {boost path} 640 -120 0 0 0.3 0.3 {}
 L 4 640 -85 940 -85 {}
 T {gate control} 1040 -120 0 0 0.3 0.3 {}
 L 4 1040 -85 1340 -85 {}
-T {capacitors} 1460 -120 0 0 0.3 0.3 {}
+T {boost capacitor} 1460 -120 0 0 0.3 0.3 {}
 L 4 1460 -85 1760 -85 {}
 C {devices/ipin.sym} 40 -200 0 0 {name=p1 lab=vin}
 C {devices/opin.sym} 40 -170 0 0 {name=p2 lab=vout}
@@ -79,23 +79,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l37 lab=top}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l38 lab=bottom}
 T {boost, 28x M1 gate load} 1540 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 200 0 0 {name=C2 m=1 value=68f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 170 0 1 {name=l39 lab=bottom}
-C {devices/lab_pin.sym} 1500 230 0 1 {name=l40 lab=vss}
-T {C1 bottom plate, 5 %} 1530 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 0 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 -30 0 1 {name=l41 lab=gate}
-C {devices/lab_pin.sym} 1700 30 0 1 {name=l42 lab=vss}
-T {gate wire} 1730 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 200 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 170 0 1 {name=l43 lab=top}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l44 lab=vss}
-T {top plate wire} 1730 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 400 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 370 0 1 {name=l45 lab=bottom}
-C {devices/lab_pin.sym} 1700 430 0 1 {name=l46 lab=vss}
-T {bottom plate wire} 1730 380 0 0 0.2 0.2 {}
 T {M9 discharges into on and M8 pulls up from onb, not from the rails.
 The rest nodes then follow the clock edge, so feedthrough cannot push
 any 1.8 V device past vdd.} 0 520 0 0 0.25 0.25 {}
-T {C2 to C5 are estimated loads until the cell is drawn} 0 640 0 0 0.25 0.25 {}
