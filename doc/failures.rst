@@ -66,3 +66,36 @@ With every switch of the core as its load, p2 rose 0.53 ns after p1 fell at
 ff_cold, against 0.5 ns. The two feedback inverters that set this gap were
 lengthened from 0.5 to 0.6 um, which gives 0.59 ns at ff_cold and 1.2 ns at
 ss_cold.
+
+7. Via on the MIM contact read back as slivers
+----------------------------------------------
+
+Magic's full rules flagged 120 marks of MIM contact width on the first
+sampling array. A via4 stacked on the capm contact comes back from GDS as
+slivers of contact. The units are now generated with the contact over half
+of the plate, the via4 lands on the other half and metal4 covers the whole
+plate.
+
+8. Unequal top-plate parasitics in the array
+--------------------------------------------
+
+With the row order p n n p p n n p both edge rows belonged to the P half,
+and the extracted top_p had 23 fF to ground against 15 fF for top_n. The
+order is now p n n p n p p n, which gives each half one edge row and the
+same second moment, and the two top plates extract to 18.9 and 18.7 fF.
+
+9. Unequal cross coupling in the array
+--------------------------------------
+
+Every row had its bottom-plate band and top-plate strap on the same side,
+so the coupling from one half's bottom plate to the other half's top plate
+was 2.65 fF against 1.88 fF. The upper four rows now take the wiring of the
+lower four mirrored, which gives 2.23 against 1.98 fF.
+
+10. Metal1 enclosure of via1 on the switch's fingers
+----------------------------------------------------
+
+Magic flagged 88 marks of metal1 overlap of via1 on the first bootstrapped
+switch, because a 0.26 um via1 sat on the generator's 0.23 um metal1
+stripes. Each via1 is now drawn with its own metal1 pad, 0.06 um past the
+cut along the stripe.
