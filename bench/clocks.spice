@@ -1,6 +1,6 @@
-* AZOT clocks bench: phase windows of the clock generator in the core
+* AZOT clocks bench: phase windows at the switches of the settled core
 * ============================================================================
-* clocks.spice   Non-overlap windows with every switch as the load
+* clocks.spice   Non-overlap windows taken at the switch channels
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -11,24 +11,28 @@
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param fclk  = 5e6
-.param tclk  = {1/fclk}
-.csparam tclk = {tclk}
-.csparam half = {vdd/2}
+* The edges of the third cycle are measured, after two cycles that charge
+* every boost capacitor.
+.param fclk   = 5e6
+.param tclk   = {1/fclk}
+.param fs     = 0.6
+.param cycles = 3
+.csparam tclk   = {tclk}
+.csparam cycles = {cycles}
+.csparam half   = {vdd/2}
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 vdd    vdd   0 {vdd}
-vvcm   vcm   0 {vcm}
-vvrefp vrefp 0 {vrefp}
-vvrefn vrefn 0 {vrefn}
+.include bench/references.spice
 
 vclk  clk_src 0 pulse({vdd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk  clk_src clk 200
 
-vinp  inp_src 0 {vicm+0.3}
-vinn  inn_src 0 {vicm-0.3}
+* Full scale, so one input switch works at each end of the range
+vinp  inp_src 0 {vicm+fs/2}
+vinn  inn_src 0 {vicm-fs/2}
 rinp  inp_src inp 100
 rinn  inn_src inn 100
 
@@ -48,30 +52,154 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
+* Channel probes
+* ----------------------------------------------------------------------------
+* Each probe is a copy of one finger of the switch, given the switch's own
+* gate and lower channel terminal through sensing sources, so it loads no
+* node of the core. The switch conducts while the probe's current at 50 mV
+* is above 100 nA times W/L, the constant-current threshold, which carries
+* the body effect and the corner. A twin at zero drain voltage carries the
+* same capacitive currents, and its current is subtracted.
+.param vprobe = 0.05
+.param ion_boot = {100n*6/0.15}
+.param ion_top  = {100n*4/0.15}
+.csparam ion_boot = {ion_boot}
+.csparam ion_top  = {ion_top}
+
+.subckt probe gate low_a low_b w=6
+bsource source 0 v = min(v(low_a), v(low_b))
+egate   g      0 gate 0 1
+vdrain  d      source {vprobe}
+vtwin   d_twin source 0
+xm      d      g source 0 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf=1
++       ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
++       nrd={0.29/w} nrs={0.29/w} sa=0 sb=0 sd=0 mult=1 m=1
+xtwin   d_twin g source 0 sky130_fd_pr__nfet_01v8 l=0.15 w={w} nf=1
++       ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
++       nrd={0.29/w} nrs={0.29/w} sa=0 sb=0 sd=0 mult=1 m=1
+.ends probe
+
+* input switches and output short on p1
+xpsin_p xdut.xsin_p.gate inp      xdut.bot_p probe w=6
+xpsin_n xdut.xsin_n.gate inn      xdut.bot_n probe w=6
+xpsho   xdut.xsho.gate   outp     outn       probe w=6
+
+* flip-around switches on p2
+xpsfa_p xdut.xsfa_p.gate outp     xdut.bot_p probe w=6
+xpsfa_n xdut.xsfa_n.gate outn     xdut.bot_n probe w=6
+
+* top-plate switches on p1e
+xptop_p xdut.p1e         xdut.top_p xdut.vcmx probe w=4
+xptop_n xdut.p1e         xdut.top_n xdut.vcmx probe w=4
+
+* ----------------------------------------------------------------------------
+* Initial state
+* ----------------------------------------------------------------------------
+* The CMFB capacitors hold the common mode as charge, which an operating
+* point cannot find. The run starts from their settled state: cmfb at the
+* replica level and both outputs at vcm.
+.param cmfb_start = 0.7
+.ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
+
+* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
-.save v(clk) v(xdut.p1e) v(xdut.p1) v(xdut.p2)
+.save v(xdut.cmref) v(clk) v(xdut.p1)
++     i(v.xpsin_p.vdrain) i(v.xpsin_n.vdrain) i(v.xpsho.vdrain)
++     i(v.xpsfa_p.vdrain) i(v.xpsfa_n.vdrain)
++     i(v.xptop_p.vdrain) i(v.xptop_n.vdrain)
++     i(v.xpsin_p.vtwin) i(v.xpsin_n.vtwin) i(v.xpsho.vtwin)
++     i(v.xpsfa_p.vtwin) i(v.xpsfa_n.vtwin)
++     i(v.xptop_p.vtwin) i(v.xptop_n.vtwin)
 
 * ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
-* Edges of the second cycle, each at vdd/2.
 .control
-let stop = 2.2*tclk
+op
+let start = v(xdut.cmref)
+alterparam cmfb_start = $&start
+reset
+let stop = (cycles + 0.2) * tclk
 set tstop = "$&stop"
-tran 10p $tstop
-let tfrom = 1.2*tclk
-meas tran clk_fall when v(clk)=half fall=1 from=$&tfrom
-meas tran p1e_fall when v(xdut.p1e)=half fall=1 from=$&tfrom
-meas tran p1_fall when v(xdut.p1)=half fall=1 from=$&tfrom
-meas tran p2_rise when v(xdut.p2)=half rise=1 from=$&tfrom
-meas tran p2_fall when v(xdut.p2)=half fall=1 from=$&tfrom
-meas tran p1_rise when v(xdut.p1)=half rise=1 from=$&tfrom
-let aperture_ns = (p1e_fall - clk_fall) * 1e9
-let p1_after_p1e_ns = (p1_fall - p1e_fall) * 1e9
-let p2_after_p1_ns = (p2_rise - p1_fall) * 1e9
-let p2_after_clk_ns = (p2_rise - clk_fall) * 1e9
-let p1_after_p2_ns = (p1_rise - p2_fall) * 1e9
+tran 10p $tstop 0 10p
+
+* probe currents, positive while conducting
+let sin_p = i(v.xpsin_p.vtwin) - i(v.xpsin_p.vdrain)
+let sin_n = i(v.xpsin_n.vtwin) - i(v.xpsin_n.vdrain)
+let sho   = i(v.xpsho.vtwin) - i(v.xpsho.vdrain)
+let sfa_p = i(v.xpsfa_p.vtwin) - i(v.xpsfa_p.vdrain)
+let sfa_n = i(v.xpsfa_n.vtwin) - i(v.xpsfa_n.vdrain)
+let top_p = i(v.xptop_p.vtwin) - i(v.xptop_p.vdrain)
+let top_n = i(v.xptop_n.vtwin) - i(v.xptop_n.vdrain)
+
+* clock edges at the core pin
+let tfall = (cycles - 0.7) * tclk
+let trise = (cycles - 0.2) * tclk
+meas tran clk_fall when v(clk)=half fall=1 from=$&tfall
+meas tran clk_rise when v(clk)=half rise=1 from=$&trise
+
+* switch edges after the falling clock
+meas tran top_p_off when top_p=ion_top  fall=1 from=$&tfall
+meas tran top_n_off when top_n=ion_top  fall=1 from=$&tfall
+meas tran sin_p_off when sin_p=ion_boot fall=1 from=$&tfall
+meas tran sin_n_off when sin_n=ion_boot fall=1 from=$&tfall
+meas tran sho_off   when sho=ion_boot   fall=1 from=$&tfall
+meas tran sfa_p_on  when sfa_p=ion_boot rise=1 from=$&tfall
+meas tran sfa_n_on  when sfa_n=ion_boot rise=1 from=$&tfall
+
+* switch edges after the rising clock
+meas tran sfa_p_off when sfa_p=ion_boot fall=1 from=$&trise
+meas tran sfa_n_off when sfa_n=ion_boot fall=1 from=$&trise
+meas tran sin_p_on  when sin_p=ion_boot rise=1 from=$&trise
+meas tran sin_n_on  when sin_n=ion_boot rise=1 from=$&trise
+meas tran sho_on    when sho=ion_boot   rise=1 from=$&trise
+
+* first and last switch of each group
+let top_off_first = (top_p_off + top_n_off - abs(top_p_off - top_n_off)) / 2
+let top_off_last  = (top_p_off + top_n_off + abs(top_p_off - top_n_off)) / 2
+let pair = (sin_p_off + sin_n_off - abs(sin_p_off - sin_n_off)) / 2
+let p1_off_first = (pair + sho_off - abs(pair - sho_off)) / 2
+let pair = (sin_p_off + sin_n_off + abs(sin_p_off - sin_n_off)) / 2
+let p1_off_last  = (pair + sho_off + abs(pair - sho_off)) / 2
+let p2_on_first  = (sfa_p_on + sfa_n_on - abs(sfa_p_on - sfa_n_on)) / 2
+let p2_on_last   = (sfa_p_on + sfa_n_on + abs(sfa_p_on - sfa_n_on)) / 2
+let p2_off_last  = (sfa_p_off + sfa_n_off + abs(sfa_p_off - sfa_n_off)) / 2
+let pair = (sin_p_on + sin_n_on - abs(sin_p_on - sin_n_on)) / 2
+let p1_on_first  = (pair + sho_on - abs(pair - sho_on)) / 2
+
+* windows, shortest and longest over the switches of each group
+let aperture_short = (top_off_first - clk_fall) * 1e9
+let aperture_long  = (top_off_last - clk_fall) * 1e9
+let p1e_short      = (p1_off_first - top_off_last) * 1e9
+let p1e_long       = (p1_off_last - top_off_first) * 1e9
+let p1_short       = (p2_on_first - p1_off_last) * 1e9
+let p1_long        = (p2_on_last - p1_off_first) * 1e9
+
+* A two-sided window reports the end nearer its limit.
+let aperture_ns = aperture_short
+if aperture_short - 0.2 > 2 - aperture_long
+  let aperture_ns = aperture_long
+end
+let p1_after_p1e_ns = p1e_short
+if p1e_short - 0.3 > 1.5 - p1e_long
+  let p1_after_p1e_ns = p1e_long
+end
+let p2_after_p1_ns = p1_short
+if p1_short - 0.5 > 2 - p1_long
+  let p2_after_p1_ns = p1_long
+end
+let p2_after_clk_ns = (p2_on_last - clk_fall) * 1e9
+let p1_after_p2_ns  = (p1_on_first - p2_off_last) * 1e9
+
+* p1 line lifted by the gate discharge, for the log
+meas tran p1_line_fall when v(xdut.p1)=half fall=1 from=$&tfall
+let tlift = p1_line_fall + 0.2n
+let tlift_end = trise - 10n
+meas tran p1_lift max v(xdut.p1) from=$&tlift to=$&tlift_end
+let p1_lift_mv = p1_lift * 1e3
+
 print aperture_ns p1_after_p1e_ns p2_after_p1_ns p2_after_clk_ns p1_after_p2_ns
+print aperture_short aperture_long p1e_short p1e_long p1_short p1_long p1_lift_mv
 .endc
 .end

@@ -99,3 +99,78 @@ Magic flagged 88 marks of metal1 overlap of via1 on the first bootstrapped
 switch, because a 0.26 um via1 sat on the generator's 0.23 um metal1
 stripes. Each via1 is now drawn with its own metal1 pad, 0.06 um past the
 cut along the stripe.
+
+11. Clock windows closed at the switches
+----------------------------------------
+
+Taken at the switches instead of at vdd/2 on the phase lines, the p2
+switches turned on 0.23 ns before the p1 switches turned off at ff_hot, and
+the top-plate to p1 window reached 2.24 ns at ss_hot. Each discharge device
+dumps its boosted gate into the ``on`` line, and the p1 driver let that line
+sit at up to 0.22 V while the gates drained. The p1 and p1b drivers are now
+16 um wide, the p1e to p1 chain uses short channels, and each non-overlap
+feedback chain is four short inverters with gate loads. Every window now
+holds at the five corners, with p1 back to 77 to 145 mV after it falls.
+
+12. Long-channel delay stages overshot the rails
+------------------------------------------------
+
+The first longer feedback chains used 1.0 and 1.2 um channels. Driven by
+fast edges, their gate-to-drain coupling and weak holding pushed their
+outputs up to 0.42 V outside the rails. Short stages loaded by the gates of
+long devices give the same delay with far less overshoot.
+
+13. NAND middle node below ground
+---------------------------------
+
+In each non-overlap NAND the node between the two series NMOS floated and
+was kicked below ground when the bottom input fell last. The feedback input
+now drives the top device of the stack.
+
+14. Device stress row missed
+----------------------------
+
+The stress bench reads every 1.8 V device of the core at a 5 ps step. The
+row holds the worst terminal voltage at or below vdd and is missed at every
+corner after three attempts, all on the extracted switches and array except
+the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_hot
+     - ff_cold
+     - tt
+     - ss_cold
+     - ss_hot
+     - Worst device
+   * - Stronger p1 and p1b drivers, long-channel feedback chains, wire loads
+     - 419.5 mV
+     - 384.8 mV
+     - not run
+     - not run
+     - not run
+     - long-channel feedback inverter kicked by the p1b edge
+   * - Four short feedback stages with gate loads
+     - 174.1 mV
+     - 188.5 mV
+     - 161.1 mV
+     - 149.3 mV
+     - 134.1 mV
+     - middle node of a non-overlap NAND
+   * - Feedback input on top of each NAND stack
+     - 114.9 mV
+     - 120.3 mV
+     - 102.4 mV
+     - 123.7 mV
+     - 90.3 mV
+     - last feedback stage, p2b driver and the bootstrapped switch's M6 at
+       the p2 edge
+
+Any CMOS gate overshoots its supply when its input edge couples through the
+gate-to-drain capacitance faster than the pull-up holds the output. A lone
+minimum inverter at ff_hot already goes 5.5 mV above vdd with a 1 ns input
+edge and 37 mV with 100 ps. Stronger last feedback stages and p1b and p2b
+driven from the delay chain were not tried. The row stays open in
+``signoff/pending`` with its best figure.
