@@ -30,9 +30,9 @@ was run once outside CI and is not repeated by it.
        flip-around switches and the output short fail.
      - serious
      - Both are ``azot_bootstrap`` instances (five in all).
-     - signoff run: step, loop and function benches at ss_cold. Block run:
-       Ron at most 23.9 ohm at ss_cold and 26.1 ohm at ff_hot from 0.5 to
-       1.3 V (schematic). The Ron bench is not in CI.
+     - signoff run: step, loop and function benches at ss_cold. Row
+       ``ron`` of ``signoff/azot_bootstrap.toml``: Ron at 0.5, 0.9 and
+       1.3 V on the extracted switch at tt, ss_cold and ff_hot.
    * - 2
      - ss_cold: a pfet_01v8 pair at 0.45 V leaves its tail in triode.
      - serious
@@ -45,8 +45,9 @@ was run once outside CI and is not repeated by it.
        half span falls under 12 mV.
      - serious
      - Cs, the DAC, its bridge and its attenuation use one 25 fF unit.
-     - signoff run: trim bench at all five corners. The run at ss
-       transistors with low capacitors is not made yet.
+     - signoff run: trim bench at all five corners, and in
+       ``signoff/crossings.toml`` at ss transistors with low resistors and
+       capacitors and at ff transistors with high ones.
    * - 4
      - The DAC's charge leaves through Cs inverted, so the trim procedure
        refused every part.
@@ -78,9 +79,10 @@ was run once outside CI and is not repeated by it.
        2.6 V.
      - serious
      - The discharge device is nfet_g5v0d10v5.
-     - Block run: the 5 V device peaks at vdd + 1.24 V. Three 1.8 V devices
-       exceed vdd by up to 1.2 mV for a few ps at the ``on`` edge, which is
-       still open and listed in ``signoff/pending``. Not in CI.
+     - Block run: the 5 V device peaks at vdd + 1.24 V. signoff run: row
+       ``stress`` holds every 1.8 V device of the whole core at or below
+       vdd. It is missed after three attempts and listed in
+       ``signoff/pending``.
    * - 9
      - ss_cold at 8 MS/s: ``ready`` rose before the first CMFB refresh.
      - serious
@@ -113,3 +115,107 @@ was run once outside CI and is not repeated by it.
      - The start-up circuit has a DC path and switches itself off.
      - signoff run: rows ``startup_slow_ramp`` (10 ms ramp) and
        ``startup_release`` (zero-current state released at full supply).
+
+2. Review of the first whole circuit
+------------------------------------
+
+The first whole circuit was reviewed from its netlists, decks and
+waveforms, with runs at ss_cold, ff_hot and ff_cold and from far-off start
+states. The table below gives each finding, numbered on from the plan's,
+with the fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The phase-margin rows came from a substitute network: ideal gate
+       sources on the switches, a controlled source closing the common-mode
+       loop, and no boost-capacitor load on the outputs.
+     - serious
+     - The loop bench is the core's hold network of real cells, all five
+       switches included. Floating capacitors get 1 Gohm paths with bench
+       sources set from a transient of the same bench, corrected until the
+       operating point matches it, because 0.65 nA of leakage at 125 C
+       would otherwise move a boosted gate by 0.6 V.
+     - signoff run: rows ``phase_margin``, ``cm_phase_margin`` and
+       ``cm_track_phase_margin``, each the worst of the quiescent point and
+       the outputs held at 0.5 and 1.1 V. The ``holdstep`` bench prints the
+       small-step and full-scale overshoot beside them.
+   * - 15
+     - The function bench read each level one level late, so -FS was never
+       read, and ran at vicm 0.9 V only.
+     - serious
+     - Each level is read 90 % into its second hold, and the run prints no
+       figure when the levels read do not span -FS to +FS. It runs at vicm
+       0.8, 0.9 and 1.0 V.
+     - signoff run: rows ``function`` and ``function_tt``.
+   * - 16
+     - Power-up was never simulated. Every core bench starts from .ic
+       values on the CMFB node and the outputs.
+     - serious
+     - The ``powerup`` bench ramps the supply with the clock running, from
+       every node at zero and again from the CMFB node at vdd, with no
+       operating point. No circuit change was needed.
+     - signoff run: row ``powerup``, holds until every hold is within 3 mV
+       of held error and 15 mV of common mode, at most 32, at every corner.
+   * - 17
+     - The clock windows were taken at vdd/2 on the phase lines of a core
+       with no start state. At the switches the p2 switches conducted
+       before the p1 switches stopped at ff_hot, and each discharge device
+       lifted p1 to 0.15 to 0.24 V.
+     - serious
+     - Windows are taken at the switch channels of a settled core. The
+       clock generator was mended (``doc/failures.rst``, note 11).
+     - signoff run: the five window rows at every corner, and at the eight
+       crossing corners of ``signoff/crossings.toml``.
+   * - 18
+     - Device stress was understated: up to 2.09 V on 1.8 V devices of the
+       switch and 0.23 V past the rails inside the clock generator, whose
+       inner nodes had no wire load.
+     - serious
+     - Wire loads on the clock generator's inner nodes, stronger p1
+       drivers, short feedback stages, NAND stacks reordered.
+     - signoff run: row ``stress`` from the ``stress`` bench, every 1.8 V
+       device of the whole core. Missed after three attempts, 90 to 124 mV
+       over vdd, and listed in ``signoff/pending``.
+   * - 19
+     - vrefp, vrefn and vcm came from ideal sources, so the DAC's charge and
+       the crowbar of the reference switches were never seen.
+     - serious
+     - Every core bench feeds the three levels through 50 ohm with a 2 pF
+       kit MIM at the pin. The vrefp switches are gated by p1b and the
+       vrefn paths by p2, so the two never conduct together.
+     - signoff run: trim, offset and function rows.
+   * - 20
+     - The THD figure at tt was a flat floor of numerical error with no
+       harmonic structure.
+     - serious for the model
+     - Not mended yet. It goes with the model, which compares its THD with
+       the converged transistor figure.
+     - Listed in ``signoff/pending`` with the model rows.
+   * - 21
+     - ss_cold: outp overshot about 270 mV at the start of hold, thought
+       to be the gain booster saturating.
+     - moderate
+     - Checked on the extracted core. The full-scale overshoot at ss_cold
+       fell to about 146 mV with the drawn switch, and settling holds. The
+       booster nodes were not saved, so the cause is not confirmed.
+     - signoff run: ``settling`` row and the ``holdstep`` bench.
+   * - 22
+     - vcmx dips 23 to 29 mV at each track start and recovers within
+       0.5 mV only after 75 ns at ss_cold.
+     - minor
+     - None yet. Common mode only.
+     - signoff run: stretch row ``settling_8msps``.
+
+The loop bench also shows a phase notch of the common-mode loop near
+290 MHz, where the smallest distance of the loop gain from -1 is 0.38 at
+ff_cold. The phase-margin rows do not see it. The notch is thought to come
+from the booster or cascode regulation loops inside the OTA, which is not
+confirmed, and no row holds it yet.

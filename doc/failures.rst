@@ -174,3 +174,17 @@ minimum inverter at ff_hot already goes 5.5 mV above vdd with a 1 ns input
 edge and 37 mV with 100 ps. Stronger last feedback stages and p1b and p2b
 driven from the delay chain were not tried. The row stays open in
 ``signoff/pending`` with its best figure.
+
+15. Trim span under 12 mV with the drawn array
+----------------------------------------------
+
+Once the sampling array was simulated from its extraction, the half span of
+the trim fell to 11.82 to 12.11 mV at the crossing corners, against 12 mV.
+Extraction adds 1.84 fF of plate-to-plate wiring to every 25 fF unit of Cs
+(73.8 fF a side), while the trim DAC, which is not drawn, had none, so the
+step lost the ratio of units that it is built on. Every unit of the DAC now
+carries the same extracted plate-to-plate load as an estimated wire load,
+which brings the step back to 0.829 to 0.831 mV at tt, ss_cold and ff_hot.
+Part of the extracted load is Magic counting metal4 over metal3 through the
+MIM plate, which the kit's MIM model already includes, so Cs itself reads
+about 5 % high in every run that uses the extracted array.

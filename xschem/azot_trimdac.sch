@@ -533,3 +533,61 @@ C {devices/capa.sym} 1760 2600 0 0 {name=C74 m=1 value=5f footprint=1206 device=
 C {devices/lab_pin.sym} 1760 2570 0 1 {name=l355 sig_type=std_logic lab=bridge_n}
 C {devices/lab_pin.sym} 1760 2630 0 1 {name=l356 sig_type=std_logic lab=vss}
 T {estimated wiring} 1800 2550 0 0 0.2 0.2 {}
+T {Plate-to-plate wiring of every unit, as extracted from the drawn sampling array (1.84 fF a unit).
+Cs carries the same load per unit, so the trim step stays a ratio of units.} 100 2750 0 0 0.3 0.3 {}
+C {devices/capa.sym} 200 2900 0 0 {name=C75 m=1 value=1.84f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 2870 0 1 {name=l357 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 200 2930 0 1 {name=l358 sig_type=std_logic lab=dp0}
+T {1 unit} 240 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 460 2900 0 0 {name=C76 m=1 value=3.68f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 460 2870 0 1 {name=l359 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 460 2930 0 1 {name=l360 sig_type=std_logic lab=dp1}
+T {2 units} 500 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 2900 0 0 {name=C77 m=1 value=7.36f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 720 2870 0 1 {name=l361 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 720 2930 0 1 {name=l362 sig_type=std_logic lab=dp2}
+T {4 units} 760 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 980 2900 0 0 {name=C78 m=1 value=14.72f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 2870 0 1 {name=l363 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 980 2930 0 1 {name=l364 sig_type=std_logic lab=dp3}
+T {8 units} 1020 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 2900 0 0 {name=C79 m=1 value=29.44f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1240 2870 0 1 {name=l365 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 1240 2930 0 1 {name=l366 sig_type=std_logic lab=dp4}
+T {16 units} 1280 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 2900 0 0 {name=C80 m=1 value=1.84f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 2870 0 1 {name=l367 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 1500 2930 0 1 {name=l368 sig_type=std_logic lab=sum_p}
+T {1 unit} 1540 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1760 2900 0 0 {name=C81 m=1 value=7.36f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1760 2870 0 1 {name=l369 sig_type=std_logic lab=bridge_p}
+C {devices/lab_pin.sym} 1760 2930 0 1 {name=l370 sig_type=std_logic lab=vcmx}
+T {4 units} 1800 2850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 3100 0 0 {name=C82 m=1 value=1.84f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 3070 0 1 {name=l371 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 200 3130 0 1 {name=l372 sig_type=std_logic lab=dn0}
+T {1 unit} 240 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 460 3100 0 0 {name=C83 m=1 value=3.68f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 460 3070 0 1 {name=l373 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 460 3130 0 1 {name=l374 sig_type=std_logic lab=dn1}
+T {2 units} 500 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 3100 0 0 {name=C84 m=1 value=7.36f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 720 3070 0 1 {name=l375 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 720 3130 0 1 {name=l376 sig_type=std_logic lab=dn2}
+T {4 units} 760 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 980 3100 0 0 {name=C85 m=1 value=14.72f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 3070 0 1 {name=l377 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 980 3130 0 1 {name=l378 sig_type=std_logic lab=dn3}
+T {8 units} 1020 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 3100 0 0 {name=C86 m=1 value=29.44f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1240 3070 0 1 {name=l379 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 1240 3130 0 1 {name=l380 sig_type=std_logic lab=dn4}
+T {16 units} 1280 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 3100 0 0 {name=C87 m=1 value=1.84f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 3070 0 1 {name=l381 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 1500 3130 0 1 {name=l382 sig_type=std_logic lab=sum_n}
+T {1 unit} 1540 3050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1760 3100 0 0 {name=C88 m=1 value=7.36f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1760 3070 0 1 {name=l383 sig_type=std_logic lab=bridge_n}
+C {devices/lab_pin.sym} 1760 3130 0 1 {name=l384 sig_type=std_logic lab=vcmx}
+T {4 units} 1800 3050 0 0 0.2 0.2 {}
