@@ -70,11 +70,15 @@ typical: netlist layout
 	signoff sim $(CONFIG) function --corner tt
 
 # Corners outside the sign-off box, recorded in doc/crossings.rst
+CROSSINGS = ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_low_passives,ff_high_passives
+
+# A missed row is recorded too, and fails the target after the table is written.
 crossings: netlist layout
+	@status=0; \
 	signoff sim signoff/crossings.toml startup loop clocks trim step cmfb \
-	    --out build/crossings
-	python3 doc/crossings.py signoff/crossings.toml build/crossings > build/crossings.rst
-	mv build/crossings.rst doc/crossings.rst
+	    --corner $(CROSSINGS) --out build/crossings || status=1; \
+	python3 doc/crossings.py signoff/crossings.toml build/crossings > build/crossings.rst && \
+	mv build/crossings.rst doc/crossings.rst && exit $$status
 
 clean:
 	rm -rf build

@@ -18,6 +18,13 @@
 .csparam common = {vcm}
 .csparam input  = {vicm}
 
+* Boosted gate guesses, zero until the transient sets them
+.param guess_gsfap = 0
+.param guess_gsfan = 0
+.param guess_gsho  = 0
+.param guess_gsinp = 0
+.param guess_gsinn = 0
+
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
@@ -113,6 +120,14 @@ vh_brp hn_brp vcmx dc 0
 rh_brn xdac.bridge_n hn_brn {rhold}
 vh_brn hn_brn vcmx dc 0
 
+* Boosted gates
+* An operating point started from zero misses the boosted gates at cold
+* slow corners, and the transient op that ngspice falls back to starts the
+* clock in track. Every operating point therefore starts from the gate
+* voltages that the transient holds.
+.nodeset v(xsfa_p.gate)={guess_gsfap} v(xsfa_n.gate)={guess_gsfan}
++ v(xsho.gate)={guess_gsho} v(xsin_p.gate)={guess_gsinp} v(xsin_n.gate)={guess_gsinn}
+
 * ----------------------------------------------------------------------------
 * Loop probes
 * ----------------------------------------------------------------------------
@@ -148,6 +163,7 @@ set nodes  = ( outp outn top_p top_n cmfb xsfa_p.gate xsfa_n.gate xsho.gate xsin
 set points = ( mid high low track )
 setplot new
 set store = $curplot
+let missed = 0
 
 * Starting guess
 op
@@ -211,7 +227,6 @@ foreach point 1 2 3 4
   setplot $store
   if $point = 4
     set prefix = track
-    alter @vclk[dc] = $&supply
     let target_p = track_outp
     let target_n = track_outn
   else
@@ -241,6 +256,22 @@ foreach point 1 2 3 4
   let src_csn = src_csn - shift_n
   let src_ccp = src_ccp - shift_p
   let src_ccn = src_ccn - shift_n
+
+  * Gate guesses for this point
+  * The reset that applies them also drops every alter, so the clock level
+  * is set after it and the held sources are set in each round below.
+  let guess = {$prefix}_gsfap + shift_p
+  alterparam guess_gsfap = $&guess
+  let guess = {$prefix}_gsfan + shift_n
+  alterparam guess_gsfan = $&guess
+  foreach name gsho gsinp gsinn
+    let guess = {$prefix}_$name
+    alterparam guess_$name = $&guess
+  end
+  reset
+  if $point = 4
+    alter @vclk[dc] = $&supply
+  end
 
   * Held state, corrected for leakage through the paths
   let round = 0
@@ -321,6 +352,27 @@ foreach point 1 2 3 4
   let outn_{$label}_v = {$opplot}.v(outn)
   let cmfb_{$label}_v = {$opplot}.v(cmfb)
 
+  * Refuse a point that is not the transient's state
+  if $point = 4
+    let clock = {$opplot}.v(p1)
+  else
+    let clock = {$opplot}.v(p2)
+  end
+  if clock < supply/2
+    let missed = missed + 1
+    echo Error: $label operating point in the wrong clock phase
+  end
+  if error > 1e-3
+    let missed = missed + 1
+    let shown = 1e3*error
+    echo Error: $label operating point misses the transient by $&shown mV
+  end
+  if gate_miss > 1e-3
+    let missed = missed + 1
+    let shown = 1e3*gate_miss
+    echo Error: $label boosted gates miss the transient by $&shown mV
+  end
+
   * Tian probes: antiphase for the differential loop, in phase for the common mode
   set modes = ( 1 2 )
   if $point = 4
@@ -375,6 +427,19 @@ end
 * Results
 * ----------------------------------------------------------------------------
 setplot $store
+if dm_gain_mid_db < 40
+  let missed = missed + 1
+  echo Error: quiescent differential loop gain is only $&dm_gain_mid_db dB
+end
+if cm_gain_mid_db < 40
+  let missed = missed + 1
+  echo Error: quiescent common-mode loop gain is only $&cm_gain_mid_db dB
+end
+if missed > 0
+  echo Error: no loop figures because $&missed operating point checks failed
+  quit 1
+end
+
 let worst = (dm_pm_mid_deg + dm_pm_high_deg - abs(dm_pm_mid_deg - dm_pm_high_deg))/2
 let phase_margin_deg = (worst + dm_pm_low_deg - abs(worst - dm_pm_low_deg))/2
 let crossover_mhz = dm_crossover_mid_mhz

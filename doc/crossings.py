@@ -23,9 +23,11 @@ Crossing corners
 The sign-off corners of ``signoff/azot.toml`` pair slow transistors with low
 supply and fast transistors with high supply. The corners below cross them,
 and move the resistors and capacitors against the transistors. Each block is
-run on its shortest bench, on the schematic or the extracted layout as the
-last column says. The figures come from one ``make crossings`` run on {date},
-made with ``signoff sim signoff/crossings.toml``.
+run on its shortest bench. The figures come from one ``make crossings`` run
+on {date}, made with ``signoff sim signoff/crossings.toml``, with
+``azot_bootstrap`` and ``azot_sampcap`` simulated from their extracted
+layouts and every other cell from its schematic. signoff calls such a run
+"schematic" until every cell is drawn, as the last column says.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +42,9 @@ made with ``signoff sim signoff/crossings.toml``.
 2. Figures
 ----------
 
-The table gives each row's figure at every crossing corner. The limit and
-the status are those that signoff printed for the row's worst corner.
+The table gives each row's figure at every crossing corner, or "not
+measured" where the run gave no figure. The limit and the status are those
+that signoff printed for the row's worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,16 +137,14 @@ def main():
     table = ["   * - Row", "     - Unit"] + [f"     - {name}" for name in names]
     table += ["     - Limit", "     - Status", "     - Netlist"]
     for row, by_corner in figures.items():
-        missing = [name for name in names if name not in by_corner]
-        if missing:
-            fail(f"row {row} has no figure at {', '.join(missing)}")
         about = abouts.get(row, row)
         if about not in status:
             fail(f"row {row} is not in {table_path}")
         limit, verdict = status[about]
         unit = next(iter(by_corner.values()))[1]
         table += [f"   * - {row}", f"     - {unit}"]
-        table += [f"     - {by_corner[name][0]:.4g}" for name in names]
+        table += [f"     - {by_corner[name][0]:.4g}" if name in by_corner else "     - not measured"
+                  for name in names]
         table += [f"     - {limit}", f"     - {verdict}", f"     - {', '.join(sorted(netlists[row]))}"]
 
     date = datetime.date.fromtimestamp(os.path.getmtime(values_path)).isoformat()
