@@ -146,7 +146,8 @@ with the fix and what covers it now.
      - signoff run: rows ``phase_margin``, ``cm_phase_margin`` and
        ``cm_track_phase_margin``, each the worst of the quiescent point and
        the outputs held at 0.5 and 1.1 V. The ``holdstep`` bench prints the
-       small-step and full-scale overshoot beside them.
+       small-step and full-scale overshoot beside them. It has no row, so
+       it is run with ``signoff sim`` and not by signoff run.
    * - 15
      - The function bench read each level one level late, so -FS was never
        read, and ran at vicm 0.9 V only.
@@ -203,10 +204,12 @@ with the fix and what covers it now.
      - ss_cold: outp overshot about 270 mV at the start of hold, thought
        to be the gain booster saturating.
      - moderate
-     - Checked on the extracted core. The full-scale overshoot at ss_cold
-       fell to about 146 mV with the drawn switch, and settling holds. The
-       booster nodes were not saved, so the cause is not confirmed.
-     - signoff run: ``settling`` row and the ``holdstep`` bench.
+     - Checked on the extracted core with the ``holdstep`` bench. The
+       full-scale overshoot at ss_cold is 176 mV a side, and settling
+       holds. The booster nodes were not saved, so the cause is not
+       confirmed, and no clamp was added.
+     - signoff run: ``settling`` row. ``signoff sim``: ``holdstep``
+       bench.
    * - 22
      - vcmx dips 23 to 29 mV at each track start and recovers within
        0.5 mV only after 75 ns at ss_cold.

@@ -16,8 +16,9 @@ and took more than ten cycles to recover, so every held value of the
 function bench was wrong. The CMFB keeps the common mode as charge on Cc and
 Cr, and an operating point has no way to find it. The benches now start
 from the settled state: ``cmfb`` at the replica level ``cmref`` from a first
-operating point, and both outputs at vcm. Start-up from an all-zero state is
-judged by the startup bench alone.
+operating point, and both outputs at vcm. The powerup bench shows that the
+whole core reaches that state from every node at zero, and from the CMFB
+node at vdd, within 17 holds at every corner.
 
 2. Replica of the common-mode reference rang at 250 MHz
 -------------------------------------------------------
