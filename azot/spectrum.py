@@ -6,6 +6,11 @@
 The record holds exactly an integer number of input periods, so no window
 is applied and every tone falls in one bin.  Harmonics are folded back into
 the first Nyquist zone before they are read.
+
+The floor is the mean power of the bins below Nyquist that hold neither DC,
+the signal nor a harmonic.  In a simulated record it is mostly numerical
+error.  The THD is also given above the power that the floor alone puts in
+the eight harmonic bins, and near 0 dB it reads that error, not the circuit.
 """
 
 import math
@@ -80,17 +85,57 @@ def harmonic_bins(signal_bin, size):
     return bins
 
 
+def floor_bins(signal_bin, size):
+    taken = {signal_bin, *harmonic_bins(signal_bin, size)}
+    return [b for b in range(1, (size + 1) // 2) if b not in taken]
+
+
+def _dbc(power, signal, name):
+    if power <= 0:
+        raise SpectrumError(f"no power in {name}, the record is too ideal to measure")
+    return 10 * math.log10(power / signal)
+
+
+def _signal(spectrum, signal_bin):
+    signal = spectrum[signal_bin]
+    if signal <= 0:
+        raise SpectrumError("no signal in the signal bin")
+    return signal
+
+
+def harmonics_dbc(samples, signal_bin):
+    """Each harmonic 2 to 9 on its own, in dB below the carrier."""
+    samples = _check(samples, signal_bin)
+    spectrum = power_spectrum(samples)
+    signal = _signal(spectrum, signal_bin)
+    bins = harmonic_bins(signal_bin, samples.size)
+    return {order: _dbc(spectrum[b], signal, f"harmonic {order}") for order, b in zip(HARMONICS, bins)}
+
+
+def floor_dbc(samples, signal_bin):
+    """Mean power of one floor bin, in dB below the carrier."""
+    samples = _check(samples, signal_bin)
+    spectrum = power_spectrum(samples)
+    signal = _signal(spectrum, signal_bin)
+    bins = floor_bins(signal_bin, samples.size)
+    if not bins:
+        raise SpectrumError(f"a record of {samples.size} samples leaves no bin for the floor")
+    return _dbc(spectrum[bins].mean(), signal, "the floor")
+
+
 def thd_dbc(samples, signal_bin):
     """Total harmonic distortion of harmonics 2 to 9, in dB below the carrier."""
     samples = _check(samples, signal_bin)
     spectrum = power_spectrum(samples)
-    signal = spectrum[signal_bin]
-    if signal <= 0:
-        raise SpectrumError("no signal in the signal bin")
+    signal = _signal(spectrum, signal_bin)
     distortion = sum(spectrum[b] for b in harmonic_bins(signal_bin, samples.size))
-    if distortion <= 0:
-        raise SpectrumError("no power at any harmonic, the record is too ideal to measure")
-    return 10 * math.log10(distortion / signal)
+    return _dbc(distortion, signal, "any harmonic")
+
+
+def thd_above_floor_db(samples, signal_bin):
+    """THD over the power that the floor alone puts in the harmonic bins."""
+    floor = floor_dbc(samples, signal_bin) + 10 * math.log10(len(HARMONICS))
+    return thd_dbc(samples, signal_bin) - floor
 
 
 def sndr_db(samples, signal_bin):
@@ -118,11 +163,19 @@ def main(argv=None):
             parser.error("no path given and SIGNOFF_DIR is not set")
         path = os.path.join(os.environ["SIGNOFF_DIR"], "samples.txt")
     try:
-        value = thd_dbc(read_samples(path, args.count), args.bin)
+        samples = read_samples(path, args.count)
+        figures = {
+            "thd_dbc":            thd_dbc(samples, args.bin),
+            "floor_dbc":          floor_dbc(samples, args.bin),
+            "thd_above_floor_db": thd_above_floor_db(samples, args.bin),
+        }
+        for order, value in harmonics_dbc(samples, args.bin).items():
+            figures[f"hd{order}_dbc"] = value
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    print(f"thd_dbc = {value:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     return 0
 
 

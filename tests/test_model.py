@@ -1,0 +1,343 @@
+# ============================================================================
+# tests/test_model.py   Error model against analytic cases, block files
+# ============================================================================
+import importlib.util
+import math
+import pathlib
+
+import numpy
+import pytest
+
+from azot import model, spectrum
+
+PATH = pathlib.Path(__file__).resolve().parents[1] / "bench" / "model.py"
+SPEC = importlib.util.spec_from_file_location("model_bench", PATH)
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+FCLK = 5e6
+COMMON = 0.9
+AMPLITUDE = model.AMPLITUDE_V
+OMEGA = 2 * math.pi * FCLK * model.SIGNAL_BIN / model.RECORD
+FLOOR_DBC = -150
+GRID = numpy.linspace(-0.7, 0.7, 1401)
+LEVELS = numpy.linspace(0.5, 1.3, 801)
+
+
+def ideal(**changes):
+    """A stage with no error, changed where a test says."""
+    values = dict(
+        ron_level_v=tuple(LEVELS), ron_ohm=tuple(0.0 * LEVELS), c_bottom_f=1.2e-12,
+        vout_v=tuple(GRID), vid_v=tuple(0.0 * GRID), beta=0.78,
+        injection_input_v=tuple(GRID), injection_error_v=tuple(0.0 * GRID),
+        trim_offset_v=0.0, noise_v=0.0, source_ohm=0.0)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def harmonic_dbc(samples, order):
+    power = spectrum.power_spectrum(samples)
+    where = spectrum.folded_bin(order, model.SIGNAL_BIN, samples.size)
+    return 10 * math.log10(power[where] / power[model.SIGNAL_BIN])
+
+
+# ----------------------------------------------------------------------------
+# Ideal stage and the signs of each term
+# ----------------------------------------------------------------------------
+
+def test_ideal_stage_is_below_the_floor():
+    samples = model.record(ideal(), COMMON, FCLK)
+    assert spectrum.thd_dbc(samples, model.SIGNAL_BIN) < FLOOR_DBC
+    assert numpy.max(numpy.abs(samples)) == pytest.approx(2 * AMPLITUDE, rel=1e-6)
+
+
+def test_lag_is_tau_times_slope_behind():
+    parameters = ideal(ron_ohm=tuple(20.0 + 0 * LEVELS), source_ohm=100.0)
+    lagged = model.lag(numpy.array([0.9, 1.1]), numpy.array([1e6, -1e6]), parameters)
+    tau = 120.0 * 1.2e-12
+    assert lagged == pytest.approx([0.9 - tau * 1e6, 1.1 + tau * 1e6], abs=1e-12)
+
+
+def test_gain_error_is_vout_over_a_beta():
+    gain = 1000.0
+    parameters = ideal(vid_v=tuple(GRID / gain))
+    expected = 0.5 / (1 + 1 / (gain * 0.78))
+    assert float(model.held(0.5, parameters)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_injection_and_trim_add_at_the_input():
+    parameters = ideal(injection_error_v=tuple(1e-3 * GRID), trim_offset_v=2e-3)
+    assert float(model.held(0.5, parameters)) == pytest.approx(0.5 + 0.5e-3 + 2e-3, abs=1e-12)
+
+
+def test_outside_a_measured_curve_fails():
+    parameters = ideal(ron_level_v=tuple(numpy.linspace(0.7, 1.1, 5)), ron_ohm=(20.0,) * 5)
+    with pytest.raises(model.ModelError, match="outside the measured"):
+        model.record(parameters, COMMON, FCLK)
+
+
+def test_falling_hold_transfer_fails():
+    parameters = ideal(vid_v=tuple(-1.0 * GRID))
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.held(0.1, parameters)
+
+
+# ----------------------------------------------------------------------------
+# Known distortion
+# ----------------------------------------------------------------------------
+
+def test_cubic_hold_error_gives_analytic_hd3():
+    cubic = 1.11e-3
+    parameters = ideal(vid_v=tuple(0.78 * cubic * GRID ** 3))
+    samples = model.record(parameters, COMMON, FCLK)
+    expected = 20 * math.log10(cubic * (2 * AMPLITUDE) ** 2 / 4)
+    assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
+    assert spectrum.thd_dbc(samples, model.SIGNAL_BIN) == pytest.approx(expected, abs=0.1)
+
+
+def test_cubic_injection_gives_analytic_hd3():
+    cubic = -0.005
+    parameters = ideal(injection_error_v=tuple(cubic * GRID ** 3))
+    samples = model.record(parameters, COMMON, FCLK)
+    expected = 20 * math.log10(abs(cubic) * (2 * AMPLITUDE) ** 2 / 4)
+    assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_compressing_cubic_lowers_the_peaks():
+    cubic = 1e-2
+    parameters = ideal(vid_v=tuple(0.78 * cubic * GRID ** 3))
+    assert float(model.held(0.6, parameters)) < 0.6 - 0.5 * cubic * 0.6 ** 3
+
+
+def test_curved_on_resistance_gives_analytic_hd3():
+    curvature = 2000.0
+    ohms = 20.0 + curvature * (LEVELS - COMMON) ** 2
+    parameters = ideal(ron_ohm=tuple(ohms))
+    samples = model.record(parameters, COMMON, FCLK)
+    expected = 20 * math.log10(curvature * 1.2e-12 * AMPLITUDE ** 2 * OMEGA / 4)
+    assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_linear_on_resistance_cancels_between_sides():
+    parameters = ideal(ron_ohm=tuple(20.0 + 50.0 * (LEVELS - COMMON)), source_ohm=100.0)
+    samples = model.record(parameters, COMMON, FCLK)
+    assert spectrum.thd_dbc(samples, model.SIGNAL_BIN) < FLOOR_DBC
+
+
+def test_terms_add_as_waveforms():
+    cubic = 1.11e-3
+    hold_only = ideal(vid_v=tuple(0.78 * cubic * GRID ** 3))
+    both = ideal(vid_v=hold_only.vid_v, injection_error_v=tuple(cubic * GRID ** 3))
+    alone = spectrum.thd_dbc(model.record(hold_only, COMMON, FCLK), model.SIGNAL_BIN)
+    assert alone > -85
+    assert spectrum.thd_dbc(model.record(both, COMMON, FCLK), model.SIGNAL_BIN) < alone - 30
+
+
+def test_terms_split_the_errors():
+    parameters = ideal(ron_ohm=(5.0,) * len(LEVELS), vid_v=tuple(GRID / 1e3),
+                       injection_error_v=tuple(1e-4 * GRID), noise_v=1e-3, trim_offset_v=1e-3)
+    split = model.terms(parameters)
+    assert split["switch"].ron_ohm == parameters.ron_ohm
+    assert set(split["switch"].vid_v) == {0.0} and split["switch"].noise_v == 0
+    assert split["hold"].vid_v == parameters.vid_v and set(split["hold"].ron_ohm) == {0.0}
+    assert split["injection"].injection_error_v == parameters.injection_error_v
+    assert all(single.trim_offset_v == 0 for single in split.values())
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rms", [1e-4, 3e-4, 1e-3])
+def test_noise_of_known_rms_gives_analytic_snr(rms):
+    result = model.figures(ideal(noise_v=rms), COMMON, FCLK, seed=7)
+    expected = 10 * math.log10((2 * AMPLITUDE) ** 2 / 2 / rms ** 2)
+    assert result["sndr_db"] == pytest.approx(expected, abs=0.3)
+    assert result["noise_uv"] == pytest.approx(rms * 1e6)
+    assert result["thd_dbc"] < FLOOR_DBC
+
+
+def test_noise_follows_the_seed():
+    parameters = ideal(noise_v=3e-4)
+    first = model.record(parameters, COMMON, FCLK, seed=3)
+    assert numpy.array_equal(first, model.record(parameters, COMMON, FCLK, seed=3))
+    assert not numpy.array_equal(first, model.record(parameters, COMMON, FCLK, seed=4))
+
+
+def test_sampled_noise_formula():
+    assert model.sampled_noise_formula_v2(1e-12, 0.8, 27) == pytest.approx(
+        2 * 1.380649e-23 * 300.15 / 0.8e-12)
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC
+# ----------------------------------------------------------------------------
+
+def dac(step, bits=None):
+    weights = bits or [step * (1 << bit) for bit in range(5)]
+    return [-0.012 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in model.CODES]
+
+
+def test_linear_dac_has_no_inl():
+    step, inl = model.trim_step_and_inl(model.CODES, dac(0.83e-3))
+    assert step == pytest.approx(0.83e-3)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+def test_swapped_dac_bits_show_in_the_inl():
+    step = 0.83e-3
+    swapped = [step, 4 * step, 2 * step, 8 * step, 16 * step]
+    _, inl = model.trim_step_and_inl(model.CODES, dac(step, swapped))
+    assert inl >= 1.0
+
+
+def test_trim_offsets_by_superposition():
+    offsets = model.trim_offsets(model.CODES, dac(1e-3))
+    assert offsets[0] == pytest.approx(-0.012)
+    assert offsets[21] == pytest.approx(-0.012 + 21e-3)
+
+
+def test_missing_code_fails():
+    with pytest.raises(model.ModelError, match="no code 8"):
+        model.trim_offsets((0, 1, 2, 4, 16, 31), [0.0] * 6)
+
+
+# ----------------------------------------------------------------------------
+# Block-run files
+# ----------------------------------------------------------------------------
+
+def write_blocks(folder):
+    levels = numpy.linspace(0.5, 1.3, 9)
+    vout = numpy.linspace(-0.7, 0.7, 29)
+    inputs = numpy.linspace(-0.7, 0.7, 9)
+    bench.write_block(folder / "switch.txt", "switch", {
+        "ron_level_v": levels, "ron_ohm": 18 + 2 * (levels - 0.5),
+        "c_bottom_f": 1.23e-12, "cs_p_f": 1.076e-12, "cs_n_f": 1.077e-12})
+    bench.write_block(folder / "hold.txt", "hold", {
+        "vout_v": vout, "vid_v": vout / 1e4, "output_cm_v": 0.8 + 0 * vout,
+        "c_top_p_f": 1.38e-12, "c_top_n_f": 1.38e-12, "cs_hold_p_f": 1.074e-12,
+        "cs_hold_n_f": 1.074e-12, "c_ota_p_f": 0.21e-12, "c_ota_n_f": 0.21e-12,
+        "hold_noise_v2": 8e-8})
+    bench.write_block(folder / "track.txt", "track", {"sampled_noise_v2": 1e-8})
+    bench.write_block(folder / "sampling.txt", "sampling", {
+        "level_input_v": inputs, "level_held_v": inputs + 4e-4,
+        "code": list(model.CODES), "code_held_v": dac(0.83e-3)})
+
+
+def test_blocks_give_parameters(tmp_path):
+    write_blocks(tmp_path)
+    parameters = model.parameters_from_blocks(tmp_path)
+    assert parameters.beta == pytest.approx(1.074 / 1.38)
+    assert parameters.noise_v == pytest.approx(3e-4)
+    assert parameters.trim_offset_v == pytest.approx(-0.012 + 16 * 0.83e-3)
+    assert max(abs(e) for e in parameters.injection_error_v) < 1e-12
+    result = model.figures(parameters, COMMON, FCLK, seed=1)
+    assert result["sndr_db"] == pytest.approx(10 * math.log10(0.18 / 9e-8), abs=0.3)
+
+
+@pytest.mark.parametrize("name", ["switch", "hold", "track", "sampling"])
+def test_missing_block_file_fails(tmp_path, name):
+    write_blocks(tmp_path)
+    (tmp_path / f"{name}.txt").unlink()
+    with pytest.raises(model.ModelError, match=f"no block-run file .*{name}.txt"):
+        model.parameters_from_blocks(tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ron_ohm 18 19 20", "expected 'name = numbers'"),
+    ("ron_ohm = 18 nineteen 20", "not a number"),
+    ("ron_ohm = 18 nan 20", "not finite"),
+    ("ron_ohm =", "expected 'name = numbers'"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
+    write_blocks(tmp_path)
+    path = tmp_path / "switch.txt"
+    rows = [line if row.startswith("ron_ohm") else row for row in path.read_text().splitlines()]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(model.ModelError, match=f"switch.txt:3: .*{message}"):
+        model.parameters_from_blocks(tmp_path)
+
+
+def test_missing_name_fails(tmp_path):
+    write_blocks(tmp_path)
+    path = tmp_path / "track.txt"
+    path.write_text("# track\n")
+    with pytest.raises(model.ModelError, match="track.txt: no sampled_noise_v2"):
+        model.parameters_from_blocks(tmp_path)
+
+
+def test_repeated_name_fails(tmp_path):
+    write_blocks(tmp_path)
+    path = tmp_path / "track.txt"
+    path.write_text(path.read_text() + "sampled_noise_v2 = 2e-8\n")
+    with pytest.raises(model.ModelError, match="given twice"):
+        model.parameters_from_blocks(tmp_path)
+
+
+def test_short_table_fails(tmp_path):
+    write_blocks(tmp_path)
+    path = tmp_path / "switch.txt"
+    text = path.read_text().replace("ron_ohm = ", "ron_ohm = 18 19\n# ", 1)
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match="same length"):
+        model.parameters_from_blocks(tmp_path)
+
+
+def test_negative_noise_fails(tmp_path):
+    write_blocks(tmp_path)
+    (tmp_path / "track.txt").write_text("sampled_noise_v2 = -1e-9\n")
+    with pytest.raises(model.ModelError, match="not positive"):
+        model.parameters_from_blocks(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------------
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1.5 0 2.5\n 1e-9 1.6 1e-9 2.6\n")
+    time, (first, second) = bench.columns(str(path), 2)
+    assert list(time) == [0, 1e-9] and list(first) == [1.5, 1.6] and list(second) == [2.5, 2.6]
+
+
+def test_wrdata_with_wrong_columns_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1.5 0 2.5\n 1e-9 1.6 1e-9 2.6\n")
+    with pytest.raises(bench.BenchError, match="not 6 finite columns"):
+        bench.columns(str(path), 3)
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="wrote no"):
+        bench.columns(str(tmp_path / "wave.txt"), 2)
+
+
+def ramp_waves(lag_v):
+    """A hold-block ramp whose vid carries a lag of opposite sign on the two ramps."""
+    time = numpy.linspace(0, 5 * bench.RAMP_S, 5001)
+    vdiff = numpy.interp(time, numpy.array([0, 1, 3, 5]) * bench.RAMP_S, [0, -0.75, 0.75, -0.75])
+    vout = -0.999 * vdiff
+    rising = numpy.gradient(vdiff, time) > 0
+    vid = 1e-4 * vout + 2e-6 * vout ** 3 + numpy.where(rising, lag_v, -lag_v)
+    return time, vout, vid, vdiff
+
+
+def test_transfer_cancels_the_ramp_lag():
+    vout, vid = bench.transfer(*ramp_waves(5e-6))
+    assert numpy.all(numpy.diff(vout) > 0)
+    assert vout[0] == pytest.approx(-0.999 * 0.7) and vout[-1] == pytest.approx(0.999 * 0.7)
+    assert vid == pytest.approx(1e-4 * vout + 2e-6 * vout ** 3, abs=1e-12)
+
+
+def test_short_ramp_fails():
+    time, vout, vid, vdiff = ramp_waves(0.0)
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.transfer(time, vout, vid, 0.9 * vdiff)
+
+
+def test_gains_from_the_transfer():
+    parameters = ideal(vid_v=tuple(GRID / 1e4 + (GRID / 0.6) ** 4 * numpy.sign(GRID) * 3e-5))
+    centre, lowest = bench.gains_db(parameters)
+    assert centre == pytest.approx(80.0, abs=0.05)
+    assert lowest < centre - 3
