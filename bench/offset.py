@@ -13,15 +13,13 @@ point under test, holds a zero input at that code.
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
-from azot import trim  # noqa: E402
+from azot import ngspice, trim  # noqa: E402
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
+# A 0.3 ns maximum step moves the offsets by about 1 uV against 0.1 ns, in
+# 40 % less time.
 CONTROL = """
 .control
 op
@@ -30,7 +28,7 @@ alterparam cmfb_start = $&start
 reset
 let stop = {cycles}*tclk
 set tstop = "$&stop"
-tran 0.1n $tstop
+tran 0.1n $tstop 0 0.3n
 let differential = v(outp) - v(outn)
 let tfirst = 1.95*tclk
 let tsecond = {second_cycle}.95*tclk
@@ -79,24 +77,10 @@ def simulate(name, header, netlist, first, second, cycles, second_cycle):
         stream.write(f".param {bits(first, 'first')}\n.param {bits(second, 'second')}\n")
         stream.write(CONTROL.format(cycles=cycles, second_cycle=second_cycle))
 
-    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
-        stream.write(SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, f"{name}.log"), "w") as stream:
-        stream.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"ngspice exited {run.returncode} in the {name} run")
-    if re.search(r"(?mi)^\s*error", run.stdout + run.stderr):
-        fail(f"ngspice reported an error in the {name} run, see {name}.log")
-
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    try:
+        figures = ngspice.figures(ngspice.run(deck, workdir, name))
+    except ngspice.SimulationError as error:
+        fail(str(error))
     values = [figures.get("offset_first_mv"), figures.get("offset_second_mv")]
     if any(value is None or not math.isfinite(value) for value in values):
         fail(f"the {name} run printed no offsets, see {name}.log")

@@ -15,7 +15,8 @@
 .param tclk   = {1/fclk}
 .param fs     = 0.6
 .param tramp  = 1u
-.param holds  = 40
+* 33 holds reach one past the 32 that the row allows.
+.param holds  = 33
 .param cmfb_start = 0
 .csparam tclk   = {tclk}
 .csparam tramp  = {tramp}

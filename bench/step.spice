@@ -80,6 +80,7 @@ reset
 let stop = 2.5*tclk + tlong
 set tstop = "$&stop"
 set worst = 0
+set first = 1
 foreach offset 0 -0.1 0.1
   alterparam shift = $offset
   reset
@@ -90,6 +91,12 @@ foreach offset 0 -0.1 0.1
   meas tran early find differential at=$&tread
   meas tran final find differential at=$&tfinal
   let error = abs(early - final)
+
+  * waveform at vicm for the datasheet
+  if $first
+    wrdata step_wave.txt differential
+    set first = 0
+  end
   if error > $worst
     set worst = "$&error"
   end

@@ -5,14 +5,15 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from azot import ngspice  # noqa: E402
+
 LOW_VOLTAGE = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("ds", 0, 2))
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 DECK = """* AZOT stress bench, whole core at full scale
 .include {header}
@@ -296,16 +297,10 @@ def main():
     with open(deck, "w") as stream:
         stream.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
                                  root=root, saves=saves, raw=raw))
-    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
-        stream.write(SPICEINIT)
-
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, "stress.log"), "w") as stream:
-        stream.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"ngspice exited {run.returncode}, see stress.log")
-    if re.search(r"(?mi)^\s*error", run.stdout + run.stderr):
-        fail("ngspice reported an error, see stress.log")
+    try:
+        ngspice.run(deck, workdir, "stress")
+    except ngspice.SimulationError as error:
+        fail(str(error))
 
     try:
         waves = read_raw(raw)

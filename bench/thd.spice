@@ -58,6 +58,15 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
 
 * ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* The default tolerances leave a few ps of numerical error in each sampling
+* instant, a floor near -102 dBc per bin that the THD reads as distortion.
+* Halving these values again, or halving the maximum step, moves the tt
+* figure by less than 0.5 dB.
+.options reltol=5e-5 abstol=5e-13 vntol=5e-7 chgtol=5e-15
+
+* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
 .save v(xdut.cmref) v(outp) v(outn)

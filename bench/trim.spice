@@ -1,116 +1,23 @@
-* AZOT trim bench: offset against trim code
+* AZOT trim bench: offset against trim code through azot_ctrl
 * ============================================================================
-* trim.spice   Offset at codes 0, 1, 2, 4, 8, 16 and 31
+* trim.spice   Offset at codes 0 to 31 through the macro's register
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Include
 * ----------------------------------------------------------------------------
 .include spice/azot_core.spice
-
-* ----------------------------------------------------------------------------
-* Parameters
-* ----------------------------------------------------------------------------
-.param fclk  = 5e6
-.param tclk  = {1/fclk}
-.csparam tclk = {tclk}
-
-* ----------------------------------------------------------------------------
-* Force
-* ----------------------------------------------------------------------------
-vdd    vdd   0 {vdd}
-.include bench/references.spice
-
-vclk  clk_src 0 pulse({vdd} 0 {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk  clk_src clk 200
-
-* Zero differential input
-vinp  inp_src 0 {vicm}
-vinn  inn_src 0 {vicm}
-rinp  inp_src inp 100
-rinn  inn_src inn 100
-
-* The code steps once a cycle, in track: 0 0 1 2 4 8 16 31, so that every
-* bit is seen alone.
-vt0 trim0 0 pwl(0 0  {2*tclk+10n} 0  {2*tclk+12n} {vdd}  {3*tclk+10n} {vdd}  {3*tclk+12n} 0
-+  {7*tclk+10n} 0  {7*tclk+12n} {vdd})
-vt1 trim1 0 pwl(0 0  {3*tclk+10n} 0  {3*tclk+12n} {vdd}  {4*tclk+10n} {vdd}  {4*tclk+12n} 0
-+  {7*tclk+10n} 0  {7*tclk+12n} {vdd})
-vt2 trim2 0 pwl(0 0  {4*tclk+10n} 0  {4*tclk+12n} {vdd}  {5*tclk+10n} {vdd}  {5*tclk+12n} 0
-+  {7*tclk+10n} 0  {7*tclk+12n} {vdd})
-vt3 trim3 0 pwl(0 0  {5*tclk+10n} 0  {5*tclk+12n} {vdd}  {6*tclk+10n} {vdd}  {6*tclk+12n} 0
-+  {7*tclk+10n} 0  {7*tclk+12n} {vdd})
-vt4 trim4 0 pwl(0 0  {6*tclk+10n} 0  {6*tclk+12n} {vdd})
+.include spice/azot.spice
+.include build/netlist/azot_ctrl.spice
 
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4 vdd 0
-+    azot_core
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* azot_ctrl registers each code at the next rising edge, and takes its first
+* code at the third edge after reset.
+.param first = 3
+xdut inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4
++    rst_n ready vdd 0 azot
 
-* ----------------------------------------------------------------------------
-* Initial state
-* ----------------------------------------------------------------------------
-* The CMFB capacitors hold the common mode as charge, which an operating
-* point cannot find. The run starts from their settled state: cmfb at the
-* replica level and both outputs at vcm.
-.param cmfb_start = 0.7
-.ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
-
-* ----------------------------------------------------------------------------
-* Save
-* ----------------------------------------------------------------------------
-.save v(xdut.cmref) v(outp) v(outn)
-
-* ----------------------------------------------------------------------------
-* Control
-* ----------------------------------------------------------------------------
-* Offsets are read 90 % into the hold of cycles 1 to 7 (codes 0 to 31).
-* bit_error_steps is the largest distance of codes 1 to 16 from the line
-* through codes 0 and 31, in steps; a dead or swapped bit gives 1 or more.
-.control
-op
-let start = v(xdut.cmref)
-alterparam cmfb_start = $&start
-reset
-let stop = 8*tclk
-set tstop = "$&stop"
-tran 0.1n $tstop
-let differential = v(outp) - v(outn)
-let codes = vector(7)
-let codes[0] = 0
-let codes[1] = 1
-let codes[2] = 2
-let codes[3] = 4
-let codes[4] = 8
-let codes[5] = 16
-let codes[6] = 31
-let offset = vector(7)
-let cycle = 0
-while cycle < 7
-  let tread = (cycle + 1.5 + 0.45) * tclk
-  meas tran held find differential at=$&tread
-  let offset[cycle] = held * 1e3
-  let cycle = cycle + 1
-end
-let step_mv = (offset[6] - offset[0]) / 31
-let half_range_mv = (offset[6] - offset[0]) / 2
-let worst = 0
-let cycle = 1
-while cycle < 6
-  let expected = offset[0] + step_mv * codes[cycle]
-  let error = abs(offset[cycle] - expected) / abs(step_mv)
-  if error > worst
-    let worst = error
-  end
-  let cycle = cycle + 1
-end
-let bit_error_steps = worst
-let offset_code0_mv = offset[0]
-let offset_code16_mv = offset[5]
-let offset_code31_mv = offset[6]
-print half_range_mv step_mv bit_error_steps offset_code0_mv offset_code16_mv offset_code31_mv
-.endc
+.include bench/trim_circuit.spice
 .end

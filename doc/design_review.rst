@@ -122,7 +122,8 @@ was run once outside CI and is not repeated by it.
 The first whole circuit was reviewed from its netlists, decks and
 waveforms, with runs at ss_cold, ff_hot and ff_cold and from far-off start
 states. The table below gives each finding, numbered on from the plan's,
-with the fix and what covers it now.
+with the fix and what covers it now. Findings 23 to 25 came later, from the
+model's block runs and the whole macro with its logic.
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +198,10 @@ with the fix and what covers it now.
      - The THD figure at tt was a flat floor of numerical error with no
        harmonic structure.
      - serious for the model
-     - Not mended yet. It goes with the model, which compares its THD with
-       the converged transistor figure.
-     - Listed in ``signoff/pending`` with the model rows.
+     - The thd bench runs with reltol 5e-5, abstol 5e-13, vntol 5e-7 and
+       chgtol 5e-15. The study below shows the tt figure converged.
+     - signoff run: rows ``thd_tt`` and ``model_thd_tt`` and the goal
+       ``thd_agreement_db``.
    * - 21
      - ss_cold: outp overshot about 270 mV at the start of hold, thought
        to be the gain booster saturating.
@@ -216,9 +218,128 @@ with the fix and what covers it now.
      - minor
      - None yet. Common mode only.
      - signoff run: stretch row ``settling_8msps``.
+   * - 23
+     - The OTA's gain over the output swing, read with the summing nodes at
+       their real hold common mode, is 62 to 66 dB at mid-scale and falls
+       to 61.2 dB at the swing edge at ss_hot, under the 62 dB that
+       finding 10 asks for.
+     - minor
+     - None. The model built on this curve gives -100.7 dBc at ss_hot,
+       far inside the -62 dBc limit.
+     - signoff run: ``model`` bench, figures ``gain_db`` and
+       ``gain_swing_db``, and rows ``thd`` and ``model_sndr``.
+   * - 24
+     - The noise frozen in hold, from ``.noise`` of the hold stage, is
+       293 uV rms at tt and 385 uV at ff_hot, about three times the plan's
+       budget of 5kT/1.9 pF. The folding current sinks give 56 % of it.
+     - moderate
+     - None yet. The model SNDR meets its 60 dB with 0.4 dB to spare at
+       ff_hot. Listed in ``signoff/pending`` as a missed budget.
+     - signoff run: row ``model_sndr`` at every corner.
+   * - 25
+     - azot_ctrl as 811 transistors of kit cells makes every transient of
+       the whole macro about four times as long as the core's, so the
+       whole power-up to ready (64 cycles) takes about 45 minutes a corner.
+     - minor
+     - The function and trim benches run on ``azot`` at every corner. The
+       powerup row stays on the core, whose 17 holds at worst leave half
+       of the ready count, and ``make powerup-ready`` runs the macro to
+       ready at tt and ss_cold outside CI. The mismatch rows of the trim
+       DAC, its crossing rows and its planted fault run on the core
+       (``trimcore`` bench). THD mismatch takes 2 samples, and the common
+       mode and the trim DAC 4, and the function and trim benches take a
+       0.25 ns maximum step, so that CI stays near 30 minutes.
+     - signoff run: rows ``function``, ``trim_bits``, ``logic_bench``.
+       ``make powerup-ready``, recorded in ``doc/datasheet.rst``.
+
+3. THD convergence
+------------------
+
+The thd bench was run at tt with tighter tolerances in turn until halving
+them again moved the figure by less than 1 dB. Each run used ``tran 0.1n``,
+whose step is also the maximum step, and trapezoidal integration. The
+table gives the THD, the floor per bin (the mean power of the 22 bins that
+hold neither DC, the signal nor a harmonic), the second and third
+harmonics, and the run time on one core. The runs were made with
+``signoff sim signoff/azot.toml thd --corner tt --samples 0`` on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol, abstol, vntol, chgtol
+     - Max step
+     - THD
+     - Floor
+     - HD2, HD3
+     - Time
+   * - 1e-3, 1e-12, 1e-6, 1e-14 (defaults)
+     - 0.1 ns
+     - -93.4 dBc
+     - -102.2 dBc
+     - -101.5, -104.9 dBc
+     - 4 min 13 s
+   * - 1e-4, 1e-12, 1e-6, 1e-14
+     - 0.1 ns
+     - -117.6 dBc
+     - -136.4 dBc
+     - -139.4, -118.3 dBc
+     - 5 min 20 s
+   * - 5e-5, 5e-13, 5e-7, 5e-15 (the bench)
+     - 0.1 ns
+     - -119.5 dBc
+     - -137.8 dBc
+     - -140.3, -120.1 dBc
+     - 5 min 56 s
+   * - 2.5e-5, 2.5e-13, 2.5e-7, 2.5e-15
+     - 0.1 ns
+     - -119.4 dBc
+     - -147.5 dBc
+     - -158.3, -119.5 dBc
+     - 7 min 11 s
+   * - 5e-5, 5e-13, 5e-7, 5e-15
+     - 50 ps
+     - -119.1 dBc
+     - -151.2 dBc
+     - -158.0, -119.2 dBc
+     - 8 min 17 s
+
+At the default tolerances every bin stands between -100 and -106 dBc and
+the THD is eight bins of floor. Comparing those samples with the tightest
+run, the residue is ten times larger where the input slope is steep, so the
+error is in the sampling instant (about 2.8 ps rms), most likely where the
+p1e edge out of the clock generator is crossed with 0.1 ns steps. At the
+bench's setting the figure is set by the third harmonic, 18 dB above the
+floor, and it moves 0.07 dB when the tolerances are halved again and
+0.41 dB when the step is halved. At ff_hot the same setting gives
+-99.1 dBc, with the third, fifth and seventh harmonics at -99.3, -114.6 and
+-125.8 dBc against a floor of -140.6 dBc, as before. A converged run costs
+about 40 % more time, so the ``thd_mismatch`` row takes 4 samples in
+place of 8. The spectrum measurement prints ``floor_dbc`` and
+``thd_above_floor_db`` beside the THD, so a floor that rises is seen.
+
+4. Open observations
+--------------------
 
 The loop bench also shows a phase notch of the common-mode loop near
 290 MHz, where the smallest distance of the loop gain from -1 is 0.38 at
 ff_cold. The phase-margin rows do not see it. The notch is thought to come
 from the booster or cascode regulation loops inside the OTA, which is not
 confirmed, and no row holds it yet.
+
+A DC sweep of the hold network, made for the model's hold block, needs gmin
+stepping at every point and at ff_cold falls into states where the OTA has
+no gain. The cause is thought to be in the OTA's replica and booster loops
+and is not confirmed. The model's hold block takes its transfer curve from a
+slow transient ramp instead, which matched the DC sweep at tt to 0.1 nV.
+
+The boost capacitor of the input switch drawn at a tenth of its size raises
+Ron to 50 to 342 ohm at ss_cold in the model's switch block, but the model
+THD only reaches about -70 dBc, so neither model row would catch that slip.
+The planted model fault is an OTA bias device drawn too long instead.
+
+A full Magic DRC of the routed azot_ctrl finds 24 licon.8a errors. A lone
+dfrtp_1 read from the kit's own GDS reports the same rule, so they are
+thought to come from the kit cells as Magic reads them. The flow's own
+routing DRC and antenna checks, which the ``flow_violations`` row counts,
+are clean. The flow's LVS was not run.

@@ -189,3 +189,56 @@ which brings the step back to 0.829 to 0.831 mV at tt, ss_cold and ff_hot.
 Part of the extracted load is Magic counting metal4 over metal3 through the
 MIM plate, which the kit's MIM model already includes, so Cs itself reads
 about 5 % high in every run that uses the extracted array.
+
+16. THD read the simulator's floor
+----------------------------------
+
+The tt figure of the thd bench moved between -85, -93 and -117 dBc from
+run to run of the same circuit. At ngspice's default tolerances each
+sampling instant carries a few picoseconds of numerical error that follows
+the input slope, so every bin of the 64-point spectrum stood near -102 dBc
+and the THD was a sum of floor bins. The bench now runs with reltol 5e-5,
+abstol 5e-13, vntol 5e-7 and chgtol 5e-15, where halving them again moves
+the figure by 0.07 dB (``doc/design_review.rst``, section 3). The spectrum
+measurement prints the floor beside the THD.
+
+17. OTA gain read high in the model's hold block
+------------------------------------------------
+
+The first hold block of the model gave an OTA gain of 81 dB. Its summing
+nodes had 1 Gohm DC paths, and leakage moved their common mode away from
+the hold level, where the folding devices sat in a better place than in
+the circuit. The block now sets the summing nodes to their hold level and
+refuses a run where either is more than 5 mV off it. The gain reads 62 to
+66 dB.
+
+18. Hold noise three times its budget
+-------------------------------------
+
+The model's hold block gives 293 uV rms of noise frozen in hold at tt and
+385 uV at ff_hot, from ``.noise`` of the hold stage, against about 120 uV
+in the plan. The folding current sinks give 56 % of it. The model SNDR still
+meets 60 dB, with 0.4 dB to spare at ff_hot. No fix has been tried. Longer
+or lower-gm sinks would lower it at the cost of folding-node headroom.
+
+19. One trim deck for the core and the macro
+--------------------------------------------
+
+The trim bench first chose its DUT with ``.if`` on a parameter, so that the
+DAC's mismatch and crossing rows could run on the core alone. In ngspice
+the ``.if`` block broke the kit's own parameters (``Undefined parameter
+[rrdl]``) and no run started. The core alone now has its own short deck,
+``bench/trimcore.spice``, which shares its stimulus and reads with
+``bench/trim.spice`` through ``bench/trim_circuit.spice``.
+
+20. The routing flow raced inside a parallel sign-off
+-----------------------------------------------------
+
+Once ``make signoff`` ran its four configurations side by side (``-j 4 -k
+-O``), the ``flow`` bench failed in a clean-clone CI run with ``No rule to
+make target .../2_1_floorplan.sdc``. The stock flow's make inherited the
+caller's ``MAKEFLAGS`` and ran its stages in parallel, so one stage looked
+for a file that another had not yet written. ``flow/run.sh`` now clears
+``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` before it calls the flow. A run
+with ``MAKEFLAGS="-j4 -k -O"`` set then finished the flow, and the next
+clean-clone CI run passed.

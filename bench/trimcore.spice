@@ -1,0 +1,27 @@
+* AZOT trimcore bench: offset against trim code on the core alone
+* ============================================================================
+* trimcore.spice   Offset at codes 0 to 31, the DAC without azot_ctrl
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Include
+* ----------------------------------------------------------------------------
+.include spice/azot_core.spice
+
+* ----------------------------------------------------------------------------
+* DUT
+* ----------------------------------------------------------------------------
+* The core takes each code from the pins at once. The shell gives it the
+* macro's pins and node names, so that the stimulus and reads are shared.
+.subckt azot_trimcore inp inn outp outn vcm vrefp vrefn clk
++ trim0 trim1 trim2 trim3 trim4 rst_n ready vdd vss
+xcore inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4
++     vdd vss azot_core
+.ends azot_trimcore
+
+.param first = 2
+xdut inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4
++    rst_n ready vdd 0 azot_trimcore
+
+.include bench/trim_circuit.spice
+.end
