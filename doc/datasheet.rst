@@ -268,7 +268,7 @@ off by its own configuration.
 
 Every row of the specification is listed below with its figure at tt and
 at the worst corner. The figures come from the clean-clone CI run of
-commit 787173a on 2026-12-23 (``.ci/run``, whose ``make test`` runs
+commit 17c11f9 on 2026-12-23 (``.ci/run``, whose ``make test`` runs
 ``signoff run signoff/azot.toml``), and the curves of sections 10 to 12
 are drawn from the same run by ``doc/plots.py``. The source column says
 where each figure comes from:

@@ -314,8 +314,8 @@ floor, and it moves 0.07 dB when the tolerances are halved again and
 0.41 dB when the step is halved. At ff_hot the same setting gives
 -99.1 dBc, with the third, fifth and seventh harmonics at -99.3, -114.6 and
 -125.8 dBc against a floor of -140.6 dBc, as before. A converged run costs
-about 40 % more time, so the ``thd_mismatch`` row takes 4 samples in
-place of 8. The spectrum measurement prints ``floor_dbc`` and
+about 40 % more time, so the ``thd_mismatch`` row takes 2 samples in
+place of 8 (finding 25). The spectrum measurement prints ``floor_dbc`` and
 ``thd_above_floor_db`` beside the THD, so a floor that rises is seen.
 
 4. Open observations
