@@ -33,7 +33,7 @@ vt4 trim4 0 pwl(0 {vdd*first4} {2*tclk+10n} {vdd*first4} {2*tclk+12n} {vdd*secon
 * ----------------------------------------------------------------------------
 * DUT
 * ----------------------------------------------------------------------------
-xdut inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4 vdd 0
+xdut inp inn outp outn vcm vrefp vrefn clk p1 trim0 trim1 trim2 trim3 trim4 vdd 0
 +    azot_core
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -15,7 +15,7 @@
 * macro's pins and node names, so that the stimulus and reads are shared.
 .subckt azot_trimcore inp inn outp outn vcm vrefp vrefn clk
 + trim0 trim1 trim2 trim3 trim4 rst_n ready vdd vss
-xcore inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4
+xcore inp inn outp outn vcm vrefp vrefn clk p1 trim0 trim1 trim2 trim3 trim4
 +     vdd vss azot_core
 .ends azot_trimcore
 

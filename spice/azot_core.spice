@@ -2,7 +2,7 @@
 * azot_core.spice   Analog track-and-hold core of AZOT
 * ============================================================================
 
-.subckt azot_core inp inn outp outn vcm vrefp vrefn clk
+.subckt azot_core inp inn outp outn vcm vrefp vrefn clk p1
 + trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * ----------------------------------------------------------------------------
