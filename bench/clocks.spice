@@ -104,7 +104,7 @@ xptop_n xdut.p1e         xdut.top_n xdut.vcmx probe w=4
 * ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
-.save v(xdut.cmref) v(clk) v(xdut.p1)
+.save v(xdut.cmref) v(clk) v(p1)
 +     i(v.xpsin_p.vdrain) i(v.xpsin_n.vdrain) i(v.xpsho.vdrain)
 +     i(v.xpsfa_p.vdrain) i(v.xpsfa_n.vdrain)
 +     i(v.xptop_p.vdrain) i(v.xptop_n.vdrain)
@@ -193,10 +193,10 @@ let p2_after_clk_ns = (p2_on_last - clk_fall) * 1e9
 let p1_after_p2_ns  = (p1_on_first - p2_off_last) * 1e9
 
 * p1 line lifted by the gate discharge, for the log
-meas tran p1_line_fall when v(xdut.p1)=half fall=1 from=$&tfall
+meas tran p1_line_fall when v(p1)=half fall=1 from=$&tfall
 let tlift = p1_line_fall + 0.2n
 let tlift_end = trise - 10n
-meas tran p1_lift max v(xdut.p1) from=$&tlift to=$&tlift_end
+meas tran p1_lift max v(p1) from=$&tlift to=$&tlift_end
 let p1_lift_mv = p1_lift * 1e3
 
 print aperture_ns p1_after_p1e_ns p2_after_p1_ns p2_after_clk_ns p1_after_p2_ns
