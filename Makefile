@@ -8,7 +8,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIG   = signoff/azot.toml
 CONFIGS  = $(CONFIG) signoff/azot_sampcap.toml signoff/azot_bootstrap.toml \
-           signoff/crossings.toml
+           signoff/azot_ctrl.toml signoff/crossings.toml
 SIGNOFF_RUNS = $(CONFIGS:signoff/%.toml=signoff-%)
 
 .PHONY: all netlist layout plots pytest signoff $(SIGNOFF_RUNS) test typical crossings \
@@ -39,7 +39,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = azot_sampcap azot_bootstrap
 GDS     = $(LAYOUTS:%=build/gds/%.gds)
 
-layout: $(GDS)
+layout: $(GDS) build/gds/azot_ctrl.gds
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
@@ -78,6 +78,11 @@ $(CTRL_ROUTED): $(CTRL_INPUTS)
 
 build/netlist/azot_ctrl.spice: $(CTRL_ROUTED) flow/netlist.py
 	python3 flow/netlist.py $(CTRL_FLOW) $@
+
+# The routed GDS with its pins drawn as metal, for DRC, LVS and extraction
+build/gds/azot_ctrl.gds: $(CTRL_ROUTED) flow/pins.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) flow/pins.py $(CTRL_FLOW)/results/sky130hd/azot_ctrl/base/6_final.gds $@
 
 doc/azot_ctrl.png: $(CTRL_ROUTED) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(CTRL_FLOW)/results/sky130hd/azot_ctrl/base/6_final.gds $@

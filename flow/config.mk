@@ -37,6 +37,11 @@ export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 5.06 5.44 54.74 54.40
 export PLACE_DENSITY = 0.45
 
+# Every pin sits on metal2 at the bottom edge. A metal3 pin on the side
+# whose wire drops straight to metal2 left a metal3 piece under the minimum
+# area, since the pin shape itself is written on the pin purpose only.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude top:*
+
 export PRE_DETAIL_PLACE_TCL             = $(AZOT_FLOW)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(AZOT_FLOW)/padding.tcl
 export PRE_CTS_TCL                      = $(AZOT_FLOW)/padding.tcl
@@ -47,6 +52,11 @@ export PRE_GLOBAL_ROUTE_TCL             = $(AZOT_FLOW)/padding.tcl
 # ----------------------------------------------------------------------------
 
 export HOLD_SLACK_MARGIN      = 0.1
+
+# Magic's full rules flag licon.8a twice in every placed clkdlybuf4s15_1,
+# though not in the cell alone, so hold is repaired with the other delay
+# cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(AZOT_FLOW)/post_cts.tcl
 
