@@ -16,7 +16,7 @@ SWITCH_LEVELS     = 9
 SAMPLING_LEVELS   = 9
 FIRST_LEVEL_CYCLE = 2
 FIRST_CODE_CYCLE  = 11
-RAMP_S            = 200e-6
+RAMP_S            = 1e-3
 TRANSFER_GRID_V   = numpy.linspace(-0.7, 0.7, 57)
 SUMMING_MISS_V    = 5e-3
 DEFAULT_SEED      = 1
@@ -124,10 +124,14 @@ def hold_block(workdir, corner, ron_hold):
     names = ["c_top_p_f", "c_top_n_f", "cs_hold_p_f", "cs_hold_n_f", "c_ota_p_f", "c_ota_n_f",
              "hold_noise_v2"]
     figures = simulate("hold", workdir, {"ron_hold": ron_hold, "ramp": RAMP_S})
-    summing, target = need(figures, ["summing_cm_v", "target_cm_v"], "hold")
+    summing, target, ramp_miss = need(figures, ["summing_cm_v", "target_cm_v",
+                                                "ramp_summing_miss_v"], "hold")
     if abs(summing - target) > SUMMING_MISS_V:
         raise BenchError(f"the hold block's summing nodes sit at {summing:.4f} V, "
                          f"not at their hold level {target:.4f} V")
+    if ramp_miss > SUMMING_MISS_V:
+        raise BenchError(f"the hold block's summing nodes sit {ramp_miss * 1e3:.1f} mV off "
+                         "their hold level at the start of the transfer ramp")
     values = dict(zip(names, need(figures, names, "hold")))
     time, waves = columns(os.path.join(workdir, "transfer.txt"), 3)
     vout, vid = transfer(time, *waves)

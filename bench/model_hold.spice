@@ -11,6 +11,10 @@
 .param beta_guess = 0.8
 .param cbreak     = 1
 .param lpath      = 1meg
+.param rpath      = 1meg
+.param bias_shift = 0
+.param rramp      = 100meg
+.csparam rramp      = {rramp}
 .csparam beta_guess = {beta_guess}
 .csparam common_out = {vcm}
 .csparam common_in  = {vicm}
@@ -83,15 +87,15 @@ bcm cmfb 0 v = v(cmref) + 100*((v(outp) + v(outn))/2 - vcm)
 * vdiff moves the output by about -vdiff. The DAC's bridge nodes float in
 * hold and get the same path to vcmx.
 vdiff  vdiff 0 dc 0 ac 1 pwl(0 0  {ramp} -0.75  {3*ramp} 0.75  {5*ramp} -0.75)
-bbias_p bias_p 0 v = 2*(v(vcmx) + beta_guess*(vcm - vicm)) - vcm + v(vdiff)/2
-bbias_n bias_n 0 v = 2*(v(vcmx) + beta_guess*(vcm - vicm)) - vcm - v(vdiff)/2
+bbias_p bias_p 0 v = 2*(v(vcmx) + beta_guess*(vcm - vicm)) - vcm + bias_shift + v(vdiff)/2
+bbias_n bias_n 0 v = 2*(v(vcmx) + beta_guess*(vcm - vicm)) - vcm + bias_shift - v(vdiff)/2
 
-rbias_p   top_p         lbias_p   1meg noisy=0
-rbias_n   top_n         lbias_n   1meg noisy=0
-rback_p   bot_p         lback_p   1meg noisy=0
-rback_n   bot_n         lback_n   1meg noisy=0
-rbridge_p xdac.bridge_p lbridge_p 1meg noisy=0
-rbridge_n xdac.bridge_n lbridge_n 1meg noisy=0
+rbias_p   top_p         lbias_p   {rpath} noisy=0
+rbias_n   top_n         lbias_n   {rpath} noisy=0
+rback_p   bot_p         lback_p   {rpath} noisy=0
+rback_n   bot_n         lback_n   {rpath} noisy=0
+rbridge_p xdac.bridge_p lbridge_p {rpath} noisy=0
+rbridge_n xdac.bridge_n lbridge_n {rpath} noisy=0
 lbias_p   lbias_p       bias_p    {lpath}
 lbias_n   lbias_n       bias_n    {lpath}
 lback_p   lback_p       top_p     {lpath}
@@ -113,6 +117,10 @@ cbreak_n outn 0 {cbreak}
 * does not converge at ff_cold and falls into states where the OTA has no
 * gain. vdiff ramps from -0.75 V up to 0.75 V and back, slowly enough for
 * the OTA, and bench/model.py takes the mean of both ramps at each level.
+* In the transient the DC paths are 100 Mohm, because 1 Mohm paths load
+* each output with 2 Mohm and take about 16 dB off the OTA's gain. Leakage
+* then moves the summing nodes by tens of millivolts at 125 C, so the bias
+* is shifted until they sit at their hold level again.
 .control
 * Operating point
 op
@@ -138,10 +146,33 @@ noise v(outp,outn) vdiff dec 20 1k 100g
 let hold_noise_v2 = onoise_total^2
 print hold_noise_v2
 
-* Transfer over the output swing
+* Summing nodes back at their hold level with the light paths
 alterparam lpath = 1n
 alterparam cbreak = 1e-18
+alterparam rpath = $&rramp
 reset
+setplot new
+set store = $curplot
+let shift = 0
+let round = 0
+while round < 6
+  let round = round + 1
+  op
+  set opplot = $curplot
+  setplot $store
+  let target = {$opplot}.v(vcmx) + beta_guess*(common_out - common_in)
+  let miss = target - ({$opplot}.v(top_p) + {$opplot}.v(top_n))/2
+  let ramp_summing_miss_v = abs(miss)
+  if ramp_summing_miss_v < 1e-4
+    break
+  end
+  let shift = shift + 2*miss
+  alterparam bias_shift = $&shift
+  reset
+end
+print ramp_summing_miss_v shift
+
+* Transfer over the output swing
 let stop = 5*ramp
 let step = ramp/400
 set tstop = "$&stop"
