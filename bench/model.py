@@ -9,7 +9,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.getcwd())
-from azot import model, ngspice, spectrum  # noqa: E402
+from azot import model, ngspice, noise, spectrum  # noqa: E402
 
 # Block runs
 SWITCH_LEVELS     = 9
@@ -120,6 +120,22 @@ def transfer(time, vout, vid, vdiff):
     return (outputs[0] + outputs[1])[::-1] / 2, (inputs[0] + inputs[1])[::-1] / 2
 
 
+def noise_groups(workdir):
+    """Hold noise power of each device group."""
+    listing = os.path.join(workdir, "noise_devices.txt")
+    if not os.path.isfile(listing):
+        raise BenchError("the hold block wrote no noise_devices.txt")
+    with open(listing) as stream:
+        text = stream.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as stream:
+        netlist = stream.read()
+    try:
+        total, devices = noise.read_devices(text)
+        return noise.groups(total, devices, noise.ota_roles(netlist))
+    except noise.NoiseError as error:
+        raise BenchError(f"hold noise by device: {error}") from None
+
+
 def hold_block(workdir, corner, ron_hold):
     names = ["c_top_p_f", "c_top_n_f", "cs_hold_p_f", "cs_hold_n_f", "c_ota_p_f", "c_ota_n_f",
              "hold_noise_v2"]
@@ -216,6 +232,8 @@ def report(parameters, hold_values, sampled_v2, corner, temp_c, vicm, fclk, seed
     print(f"sampled_noise_uv = {math.sqrt(sampled_v2) * 1e6:.1f}")
     print(f"sampled_noise_formula_uv = {math.sqrt(formula) * 1e6:.1f}")
     print(f"hold_noise_uv = {math.sqrt(hold_values['hold_noise_v2']) * 1e6:.1f}")
+    for group, power in sorted(noise_groups(directory).items()):
+        print(f"hold_noise_{group}_uv = {math.sqrt(power) * 1e6:.1f}")
     for name, single in model.terms(parameters).items():
         thd = spectrum.thd_dbc(model.record(single, vicm, fclk), model.SIGNAL_BIN)
         print(f"{name}_thd_dbc = {thd:.2f}")
@@ -242,7 +260,7 @@ def main():
         seed = int(seed_text) if seed_text else DEFAULT_SEED
     except ValueError as error:
         fail(f"a corner setting is not a number: {error}")
-    for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt"):
+    for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt", "noise_devices.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
 

@@ -139,12 +139,13 @@ let c_ota_p_f = real(imag(i(vota_p)/v(top_p))/omega)
 let c_ota_n_f = real(imag(i(vota_n)/v(top_n))/omega)
 print c_top_p_f c_top_n_f cs_hold_p_f cs_hold_n_f c_ota_p_f c_ota_n_f
 
-* Output noise of the closed hold stage
+* Output noise of the closed hold stage, and of each device
 alter cbreak_p = 1e-18
 alter cbreak_n = 1e-18
-noise v(outp,outn) vdiff dec 20 1k 100g
+noise v(outp,outn) vdiff dec 20 1k 100g 1
 let hold_noise_v2 = onoise_total^2
 print hold_noise_v2
+print all > noise_devices.txt
 
 * Summing nodes back at their hold level with the light paths
 alterparam lpath = 1n
