@@ -22,7 +22,10 @@ OTA_GATES  = (("pair", {"inp", "inn"}),
               ("ncascodes", {"boostp", "boostn"}),
               ("pcascodes", {"pcasp", "pcasn"}))
 OTA_DRAINS = (("tail", {"tail"}),
-              ("psources", {"upperp", "uppern"}))
+              ("psources", {"upperp", "uppern"}),
+              ("boosters", {"boostp", "boostn", "auxmirp", "auxmirn", "auxtailp", "auxtailn"}),
+              ("cascodeboost", {"sensep", "sensen", "pcasp", "pcasn"}),
+              ("replica", {"repmid", "cmref", "repfold"}))
 OTA_RESISTORS = "otaresistors"
 OTA_REST      = "otabias"
 

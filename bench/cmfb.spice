@@ -18,6 +18,7 @@
 .param cycles = 14
 .csparam tclk   = {tclk}
 .csparam cycles = {cycles}
+.csparam target = {vcm}
 
 * ----------------------------------------------------------------------------
 * Force
@@ -57,15 +58,18 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * Initial state
 * ----------------------------------------------------------------------------
 * The CMFB capacitors hold the common mode as charge, which an operating
-* point cannot find. The run starts from their settled state: cmfb at the
-* replica level and both outputs at vcm.
+* point cannot find. The run starts from the state that the loop settles to
+* under the sample's mismatch: Cc holds cmref - vcm, as Cr refreshes it, and
+* the outputs sit off vcm by the gap between the sinks' gate voltage in hold
+* and cmref. That gap is read from one cycle started at the replica level.
 .param cmfb_start = 0.7
-.ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
+.param out_start  = {vcm}
+.ic v(xdut.cmfb) = {cmfb_start} v(outp) = {out_start} v(outn) = {out_start}
 
 * ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
-.save v(xdut.cmref) v(outp) v(outn) v(vcm)
+.save v(xdut.cmref) v(xdut.cmfb) v(outp) v(outn) v(vcm)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -73,9 +77,24 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * The common mode is read 2 ns before the end of every hold after the first.
 .control
 op
-let start = v(xdut.cmref)
-alterparam cmfb_start = $&start
+let replica = v(xdut.cmref)
+alterparam cmfb_start = $&replica
 reset
+
+* Sinks' gate voltage at the end of the first hold
+set tfirst = "$&tclk"
+tran 0.1n $tfirst
+let tread = tclk - 2n
+meas tran gate find v(xdut.cmfb) at=$&tread
+meas tran reference find v(xdut.cmref) at=$&tread
+let gap = (gate - reference) * 1e3
+set gap_mv = "$&gap"
+let settled = target + gate - reference
+alterparam cmfb_start = $&gate
+alterparam out_start = $&settled
+reset
+
+* Steps from the settled state
 let stop = cycles * tclk
 set tstop = "$&stop"
 tran 0.1n $tstop
@@ -91,6 +110,7 @@ while cycle < cycles
   let cycle = cycle + 1
 end
 let cm_error_mv = worst * 1e3
-print cm_error_mv
+let replica_error_mv = $gap_mv
+print cm_error_mv replica_error_mv
 .endc
 .end

@@ -71,6 +71,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * Save
 * ----------------------------------------------------------------------------
 .save v(xdut.cmref) v(xdut.p2) v(outp) v(outn) v(trim4)
+.save v(xdut.xota.boostp) v(xdut.xota.boostn) v(xdut.xota.boostref)
 
 * ----------------------------------------------------------------------------
 * Control
@@ -149,7 +150,18 @@ meas tran cm_high max cm_output from=$&ring_from to=$&ring_to
 meas tran cm_low  min cm_output from=$&ring_from to=$&ring_to
 let cm_ring_mv = 1e3*(cm_high - cm_low)
 
+* Booster gates over the same window, and their filtered reference
+let boost = ({$rising}.v(xdut.xota.boostp) - {$rising}.v(xdut.xota.boostn) - v(xdut.xota.boostp) + v(xdut.xota.boostn))/2
+meas tran boost_high max boost from=$&ring_from to=$&ring_to
+meas tran boost_low  min boost from=$&ring_from to=$&ring_to
+let boost_ring_mv = 1e3*(boost_high - boost_low)
+let reference = {$rising}.v(xdut.xota.boostref)
+meas tran reference_high max reference from=$&hold_start to=$&tend
+meas tran reference_low  min reference from=$&hold_start to=$&tend
+let boostref_ring_mv = 1e3*(reference_high - reference_low)
+
 print overshoot_pct undershoot_pct rise_ns peak_ns settle_1pct_ns gain cm_ring_mv
+print boost_ring_mv boostref_ring_mv
 
 * Trim step in mid-hold, against the +20 mV run
 alterparam level = $&small

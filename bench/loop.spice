@@ -97,12 +97,13 @@ let cm_crossover_mhz = cm_crossover_mid_mhz
 let cm_track_phase_margin_deg = cm_pm_track_deg
 let cm_track_crossover_mhz = cm_crossover_track_mhz
 let worst = (cm_modulus_mid + cm_modulus_high - abs(cm_modulus_mid - cm_modulus_high))/2
-let worst = (worst + cm_modulus_low - abs(worst - cm_modulus_low))/2
+let cm_return_ratio_min = (worst + cm_modulus_low - abs(worst - cm_modulus_low))/2
+let worst = cm_return_ratio_min
 let cm_modulus = (worst + cm_modulus_track - abs(worst - cm_modulus_track))/2
 print phase_margin_deg crossover_mhz loop_gain_db
 print cm_phase_margin_deg cm_crossover_mhz
 print cm_track_phase_margin_deg cm_track_crossover_mhz
-print cm_modulus
+print cm_modulus cm_return_ratio_min
 print dm_pm_mid_deg dm_pm_high_deg dm_pm_low_deg
 print dm_crossover_mid_mhz dm_crossover_high_mhz dm_crossover_low_mhz
 print dm_gain_mid_db dm_gain_high_db dm_gain_low_db

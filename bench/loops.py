@@ -19,28 +19,29 @@ from azot.loops import Break  # noqa: E402
 # extracted netlist with other device names is opened at the same place.
 # The vbp diode is opened at the drain of its cascode, because the gate of
 # its lower device sits on an unlabelled net.
-# The vcmx follower senses and drives the same source terminal, so no net
-# opens its own feedback. It is opened at its gate instead, where Cgs and
-# the gate's bias close the loop that could make it ring, and its step is
-# read from the settled transient. The constant-gm bias loop is positive
-# feedback below unity, so it has a gain margin and no phase margin.
+# The vcmx follower senses and drives its own source terminal, so its
+# feedback lies inside the device. Opened at its gate, or by a probe in
+# series with its source, it reads T near -140 dB, which is no loop. It is
+# held by its step at the start of track instead. The constant-gm bias loop
+# is positive feedback below unity, so it has a gain margin and no phase
+# margin.
 
 BREAKS = (
     Break("booster_p", "booster", "azot_ota", "boostp", "g", "load", {"s": "foldp"}),
     Break("booster_n", "booster", "azot_ota", "boostn", "g", "load", {"s": "foldn"}),
     Break("cascode_p", "cascode", "azot_ota", "pcasp", "g", "load", {"s": "upperp"}),
     Break("cascode_n", "cascode", "azot_ota", "pcasn", "g", "load", {"s": "uppern"}),
-    Break("replica",   "replica", "azot_ota", "cmref", "g", "load", {"s": "vss"}),
+    Break("replica",   "replica", "azot_ota", "cmref", "g", "load", {"s": "repsrc"}),
     Break("vbp",       "diode",   "azot_ota", "vbp",   "d", "drive", {"g": "vcp"}),
     Break("vcp",       "diode",   "azot_ota", "vcp",   "g", "load", {"s": "vdd"}),
-    Break("vcmx",      "vcmx",    "azot_bias", "vg",   "g", "load", {"s": "vcmx"}),
     Break("bias",      "bias",    "azot_bias", "vp",   "g", "load", {"d": "vn"}),
 )
-KINDS     = ("booster", "cascode", "replica", "diode", "vcmx", "bias")
+KINDS     = ("booster", "cascode", "replica", "diode", "bias")
 INSTANCES = {"azot_ota": "xota", "azot_bias": "xbias"}
 POINTS    = ("mid", "high", "low", "track")
 SWEEP     = "dec 25 100 10g"
-STEP_BAND = 0.5e-3
+STEP_BAND = 1e-3
+FALLBACK  = re.compile(r"(?i)transient op started")
 
 DECK = """* AZOT loops bench, local loops with the hold loop closed
 .include {header}
@@ -260,7 +261,9 @@ def main():
         stream.write(body)
     try:
         ngspice.run(deck, workdir, "loops")
-    except ngspice.SimulationError as error:
+        with open(os.path.join(workdir, "loops.log")) as stream:
+            fallbacks = len(FALLBACK.findall(stream.read()))
+    except (OSError, ngspice.SimulationError) as error:
         fail(str(error))
 
     try:
@@ -274,6 +277,9 @@ def main():
     except (OSError, BenchError, loops.LoopError) as error:
         fail(str(error))
 
+    if kick.dip_mv <= 0:
+        fail("vcmx does not dip at the start of track, so its step cannot be read")
+
     report(results)
     lines, notes = figures(results)
     for note in notes:
@@ -282,8 +288,10 @@ def main():
           f"{'settled' if kick.settled else 'not settled'} within the track phase")
     for name, value, digits in lines:
         print(f"{name} = {value:.{digits}f}")
+    print(f"op_transient_fallbacks = {fallbacks}")
     print(f"vcmx_dip_mv = {kick.dip_mv:.2f}")
     print(f"vcmx_overshoot_mv = {kick.overshoot_mv:.2f}")
+    print(f"vcmx_overshoot_ratio = {kick.overshoot_mv / kick.dip_mv:.3f}")
     print(f"vcmx_settle_ns = {kick.settle_ns:.1f}")
 
 

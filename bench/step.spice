@@ -88,6 +88,10 @@ foreach offset 0 -0.1 0.1
   let differential = v(outp) - v(outn)
   let tread = 2.5*tclk + 0.45*tclk
   let tfinal = 2.5*tclk + tlong - 5n
+  * A failed measure keeps the value it replaces, so a missed read shows as
+  * an error of two million volts.
+  let early = 1e6
+  let final = -1e6
   meas tran early find differential at=$&tread
   meas tran final find differential at=$&tfinal
   let error = abs(early - final)

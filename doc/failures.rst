@@ -242,3 +242,57 @@ for a file that another had not yet written. ``flow/run.sh`` now clears
 ``MAKEFLAGS``, ``MFLAGS`` and ``MAKELEVEL`` before it calls the flow. A run
 with ``MAKEFLAGS="-j4 -k -O"`` set then finished the flow, and the next
 clean-clone CI run passed.
+
+21. First hold-stage redesign over the power budget
+---------------------------------------------------
+
+The first redesign for noise and loop margins degenerated the sinks with
+160 ohm of poly, loaded each output with 0.45 pF, compensated each booster
+with 0.4 pF at its output and ran the replica at one eighth of the sinks.
+At tt the boosters had 83.6 deg, the replica 52.1 deg and the main loop
+77.6 deg at 91 MHz, and the hold noise fell to 146 uV rms. The function
+bench drew 2.67 mW, over the 2 mW budget, because the tail ran at 560 uA,
+the PMOS sources at 290 uA and the replica at an eighth. The second
+redesign runs the tail at 400 uA, the sources at 150 uA and the replica at
+a sixteenth with its own sixteen-fold resistor. It draws 1.72 mW at tt.
+
+22. Output common mode off by the replica's ratio
+-------------------------------------------------
+
+With the replica cut to one sixteenth of the sinks, the cmfb bench read
+5.1 mV of common-mode error at tt, 4.2 mV of it a fixed gap between the
+sinks' gate in hold and cmref. Channel-length modulation in the tail and
+the sinks asks about 6 % more current of the replica than its width ratio
+gives, and the first sizing allowed only 2.8 %. M20 is now 6 % wider than
+one sixteenth of the sources, and the gap is 0.7 mV.
+
+23. vcmx returned after the 8 MS/s track had ended
+--------------------------------------------------
+
+The vcmx follower's kick at the start of track returned within 1 mV only
+after 70.9 ns at ss_cold, against the 62.5 ns track at 8 MS/s. The dip
+itself recovers within 1 ns, and the tail is a 5.7 mV overshoot that
+decays over about 25 ns while the follower's gate moves by less than
+1 mV, so a larger gate capacitor (four times) or a larger vcmx capacitor
+(two times) did not shorten it. The follower now runs at twice its current
+and width, at the same current density, which brings the overshoot to
+4.3 mV and the return to 48.6 ns at ss_cold and 44.2 ns at ss_hot.
+
+24. No probe opens the vcmx follower
+------------------------------------
+
+A Tian probe in series with the follower's source terminal reads the same
+T of -139.7 dB as the probe at its gate. The follower senses and drives
+that one terminal, so its feedback lies inside the device and no wire
+carries it. The follower is held by its step at the start of track
+instead, with rows on its overshoot and its return.
+
+25. Slow tail in the 8 MS/s step
+--------------------------------
+
+With 0.4 pF on each cascode-bias loop's gate, the step bench read
+0.179 mV at 8 MS/s at ss_hot, against 0.0195 mV at 5 MS/s. The error
+decayed with a 15 ns time constant from 25 ns into hold, a doublet at the
+cascode-bias loops' 9.6 MHz crossover, far below the main loop's 55 MHz.
+Cutting the booster capacitors to 0.1 pF left it at 0.192 mV, and cutting
+the cascode-bias capacitors C10 and C11 to 0.1 pF brought it to 0.052 mV.

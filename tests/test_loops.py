@@ -198,10 +198,10 @@ def test_kind_figures_take_the_worst_in_both_orders():
 
 
 def test_kind_without_a_crossing_says_so():
-    lines, notes = bench.figures({("vcmx", "mid"): margins_of(None, 12.0, 0.7)})
+    lines, notes = bench.figures({("bias", "mid"): margins_of(None, 12.0, 0.7)})
     names = [name for name, _, _ in lines]
-    assert "vcmx_phase_margin_deg" not in names
-    assert "vcmx_gain_margin_db" in names
+    assert "bias_phase_margin_deg" not in names
+    assert "bias_gain_margin_db" in names
     assert any("no phase margin" in note for note in notes)
 
 

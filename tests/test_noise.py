@@ -30,6 +30,14 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=8
 XM4 foldp cmfb source vss sky130_fd_pr__nfet_01v8 L=0.5 W=105 nf=35
 XR1 source vss vss sky130_fd_pr__res_high_po_0p35 L=4 mult=1
 XM10 upperp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=648
+XM6 outp boostp foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=560
+XM8 outp pcasp upperp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=896
+XM24 boostp foldp auxtailp auxtailp sky130_fd_pr__pfet_01v8 L=1 W=40
+XM28 auxtailp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=36
+XM37 pcasp sensep vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+XM35 sensep vcp upperp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5
+XM23 repfold cmref repsrc vss sky130_fd_pr__nfet_01v8 L=0.5 W=30
+XM12 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4
 C1 outp vss 20f m=1
 .ends
 """
@@ -44,7 +52,10 @@ def test_device_totals_add_as_powers():
 
 def test_roles_follow_the_nets():
     roles = noise.ota_roles(NETLIST)
-    assert roles == {"xm1": "pair", "xm4": "sinks", "xr1": "otaresistors", "xm10": "psources"}
+    assert roles == {"xm1": "pair", "xm4": "sinks", "xr1": "otaresistors", "xm10": "psources",
+                     "xm6": "ncascodes", "xm8": "pcascodes", "xm24": "boosters",
+                     "xm28": "boosters", "xm37": "cascodeboost", "xm35": "cascodeboost",
+                     "xm23": "replica", "xm12": "otabias"}
 
 
 def test_groups_keep_the_rest_as_other():

@@ -126,18 +126,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=C1 model=cap_mim_m3_1 W=9.8
 C {devices/lab_pin.sym} 2000 670 0 1 {name=l78 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 2000 730 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {holds vg during kicks} 2050 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MNF L=0.5 W=24 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MNF L=0.5 W=48 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 270 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 300 0 0 {name=l81 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 2620 330 0 1 {name=l82 sig_type=std_logic lab=vcmx}
 C {devices/lab_pin.sym} 2620 300 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {follower, weak inversion} 2650 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=MNS L=2.0 W=4.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {follower, weak inversion, gm for the track kick} 2650 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=MNS L=2.0 W=4.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 470 0 1 {name=l84 sig_type=std_logic lab=vcmx}
 C {devices/lab_pin.sym} 2580 500 0 0 {name=l85 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 2620 530 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 500 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {copies MN1, sets follower current} 2650 490 0 0 0.2 0.2 {}
+T {eight units of MN1, 40 uA} 2650 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 500 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 470 0 1 {name=l88 sig_type=std_logic lab=vcmx}
 C {devices/lab_pin.sym} 2900 530 0 1 {name=l89 sig_type=std_logic lab=vss}

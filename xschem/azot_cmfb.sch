@@ -16,46 +16,46 @@ C {devices/ipin.sym} -40 -60 0 0 {name=p8 lab=p2}
 C {devices/ipin.sym} -40 -40 0 0 {name=p9 lab=p2b}
 C {devices/iopin.sym} -40 -20 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -40 0 0 0 {name=p11 lab=vss}
-T {Sensing capacitors Cc, 100 fF per side} 100 110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+T {Sensing capacitors Cc, 400 fF per side} 100 110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 1 {name=l1 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 200 230 0 1 {name=l2 sig_type=std_logic lab=outp}
-T {Cc, 4 units} 240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C2 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+T {Cc, 16 units} 240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C2 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 0 1 {name=l3 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 460 230 0 1 {name=l4 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C3 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 200 0 0 {name=C3 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l5 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l6 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C4 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C4 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l7 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l8 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C5 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C5 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 170 0 1 {name=l9 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1240 230 0 1 {name=l10 sig_type=std_logic lab=outn}
-T {Cc, 4 units} 1280 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C6 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+T {Cc, 16 units} 1280 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C6 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l11 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l12 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 200 0 0 {name=C7 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 200 0 0 {name=C7 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 170 0 1 {name=l13 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1760 230 0 1 {name=l14 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=C8 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=C8 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l15 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l16 sig_type=std_logic lab=outn}
-T {Refresh capacitors Cr, 50 fF per side} 100 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C9 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+T {Refresh capacitors Cr, 200 fF per side} 100 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C9 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l17 sig_type=std_logic lab=rb_p}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l18 sig_type=std_logic lab=ra_p}
-T {Cr, 2 units} 240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 400 0 0 {name=C10 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+T {Cr, 8 units} 240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 400 0 0 {name=C10 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 460 370 0 1 {name=l19 sig_type=std_logic lab=rb_p}
 C {devices/lab_pin.sym} 460 430 0 1 {name=l20 sig_type=std_logic lab=ra_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C11 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C11 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l21 sig_type=std_logic lab=rb_n}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l22 sig_type=std_logic lab=ra_n}
-T {Cr, 2 units} 760 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 400 0 0 {name=C12 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
+T {Cr, 8 units} 760 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 400 0 0 {name=C12 model=cap_mim_m3_1 W=3.39 L=3.39 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 980 370 0 1 {name=l23 sig_type=std_logic lab=rb_n}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l24 sig_type=std_logic lab=ra_n}
 T {P side: Cr across vcm and cmref in track, across Cc in hold} 100 510 0 0 0.3 0.3 {}
@@ -147,3 +147,4 @@ C {devices/capa.sym} 200 1000 0 0 {name=C13 m=1 value=5f footprint=1206 device="
 C {devices/lab_pin.sym} 200 970 0 1 {name=l89 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 200 1030 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {cmfb routing} 240 950 0 0 0.2 0.2 {}
+T {The sinks load cmfb with about 4 pF of gate, so Cc and Cr are large enough to move it by charge sharing while the outputs sit at a rail at power-up. In hold Cc and Cr also load each output for the differential mode, which sets part of the hold bandwidth.} 100 1010 0 0 0.2 0.2 {}
