@@ -117,7 +117,7 @@ CROSSINGS = ss_cold_high,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_low_passive
 # A missed row is recorded too, and fails the target after the table is written.
 crossings: netlist layout
 	@status=0; \
-	signoff sim signoff/crossings.toml startup loop clocks trimcore step cmfb \
+	signoff sim signoff/crossings.toml startup loop clocks trimcore step cmfb thd \
 	    --corner $(CROSSINGS) --out build/crossings || status=1; \
 	python3 doc/crossings.py signoff/crossings.toml build/crossings > build/crossings.rst && \
 	mv build/crossings.rst doc/crossings.rst && exit $$status

@@ -63,6 +63,21 @@ xpsfa_p xdut.xcore.xsfa_p.gate outp xdut.xcore.bot_p probe w=6
 xpsfa_n xdut.xcore.xsfa_n.gate outn xdut.xcore.bot_n probe w=6
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* ngspice has no maximum step that changes with time, so the step is held
+* short around edges 3 and 4 by truncation error instead. From 2 ns before
+* each of those clock edges and half-cycles to 12.5 ns after it, vwin lets a
+* 6 GHz sine onto a 1 pF capacitor that nothing else sees, and the
+* trapezoidal error of that charge keeps the step near 20 ps. Breakpoints
+* would do it more plainly, but each one restarts the step in first order,
+* and dense breakpoints moved these figures by up to 0.2 ns.
+.param fpace = 6e9
+vwin  window 0 pulse(0 1 {3*tclk-2n} 0.5n 0.5n 14n {tclk/2})
+bpace pace   0 v = v(window)*sin(6.2831853*fpace*time)
+cpace pace   0 1p
+
+* ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
 * The CMFB capacitors hold the common mode as charge, which an operating
@@ -72,9 +87,16 @@ xpsfa_n xdut.xcore.xsfa_n.gate outn xdut.xcore.bot_n probe w=6
 .ic v(xdut.xcore.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
 
 * ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* KLU solves the macro, with the routed azot_ctrl as kit cells, in 60 % of
+* the time of the default solver, and the figures move by 2 ps.
+.options klu
+
+* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
-.save v(xdut.xcore.cmref) v(clk) v(xdut.code0) v(xdut.code1) v(xdut.code2)
+.save v(xdut.xcore.cmref) v(xdut.code0) v(xdut.code1) v(xdut.code2)
 +     v(xdut.code3) v(xdut.code4)
 +     i(v.xpsfa_p.vdrain) i(v.xpsfa_n.vdrain) i(v.xpsfa_p.vtwin) i(v.xpsfa_n.vtwin)
 
@@ -83,8 +105,10 @@ xpsfa_n xdut.xcore.xsfa_n.gate outn xdut.xcore.bot_n probe w=6
 * ----------------------------------------------------------------------------
 * At each code edge the figures are the time from the last flip-around
 * switch off to the last code bit at the DAC crossing half supply, and from
-* that bit to the first flip-around switch on in the next hold. A 50 ps
-* maximum step moves them by 0.03 ns against 20 ps, in half the time.
+* that bit to the first flip-around switch on in the next hold. Outside the
+* windows of vwin the maximum step is 1 ns. The figures then lie within 5 ps
+* of a run at a fixed 20 ps maximum step, where a fixed 50 ps step leaves
+* them up to 21 ps off.
 .control
 op
 let start = v(xdut.xcore.cmref)
@@ -92,7 +116,7 @@ alterparam cmfb_start = $&start
 reset
 let stop = 4.6*tclk
 set tstop = "$&stop"
-tran 10p $tstop 0 50p
+tran 10p $tstop 0 1n
 
 let sfa_p = i(v.xpsfa_p.vtwin) - i(v.xpsfa_p.vdrain)
 let sfa_n = i(v.xpsfa_n.vtwin) - i(v.xpsfa_n.vdrain)

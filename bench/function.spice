@@ -82,6 +82,13 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ic v(xdut.xcore.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
 
 * ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* KLU solves the macro, with the routed azot_ctrl as kit cells, in 60 % of
+* the time of the default solver, and the figures do not move.
+.options klu
+
+* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
 .save v(xdut.xcore.cmref) v(outp) v(outn) v(inp_src) v(inn_src) v(vdd) v(vcm) v(vrefp) v(vrefn) v(ready)
@@ -92,9 +99,12 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * ----------------------------------------------------------------------------
 * Each level is read 90 % into its hold. The run is refused when the levels
 * read do not reach both ends of full scale, or when ready is high before its
-* 64 cycles. A 0.25 ns maximum step moves the held error by 4 uV against
-* 0.1 ns, in 40 % of the time. A register edge missed at that step would
-* leave code 0, 13 mV off.
+* 64 cycles. The maximum step is 2 ns, because every corner of the clock and
+* level sources is a breakpoint that restarts ngspice from a short step, and
+* the truncation error keeps it short through each edge. Against 0.25 ns it
+* moves the held error by 11 uV and the power by less than 0.01 %, in half
+* the time. A register edge missed at that step would leave code 0, 13 mV
+* off.
 .control
 op
 let start = v(xdut.xcore.cmref)
@@ -102,7 +112,7 @@ alterparam cmfb_start = $&start
 reset
 let stop = 18*tclk
 set tstop = "$&stop"
-tran 0.1n $tstop 0 0.25n
+tran 0.1n $tstop 0 2n
 let differential = v(outp) - v(outn)
 let driven = v(inp_src) - v(inn_src)
 

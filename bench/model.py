@@ -4,6 +4,7 @@
 # ============================================================================
 import math
 import os
+import re
 import sys
 
 import numpy
@@ -18,8 +19,16 @@ FIRST_LEVEL_CYCLE = 2
 FIRST_CODE_CYCLE  = 11
 RAMP_S            = 1e-3
 TRANSFER_GRID_V   = numpy.linspace(-0.7, 0.7, 57)
-SUMMING_MISS_V    = 5e-3
 DEFAULT_SEED      = 1
+
+# Hold block on the loop benches' circuit, with current probes placed in the
+# nets that it gives the sampling capacitors and the OTA inputs
+LOOP_CIRCUIT = os.path.join("bench", "loop_circuit.spice")
+PROBE_NETS   = {"xcs": {"bot_p": "csb_p", "bot_n": "csb_n"},
+                "xota": {"top_p": "ota_inn", "top_n": "ota_inp"}}
+
+# OTA gain points, the loop benches' mid and swing ends (0.3 V a side)
+GAIN_POINTS = {"mid": 0.0, "high": 0.6, "low": -0.6}
 
 
 class BenchError(Exception):
@@ -35,19 +44,53 @@ def fail(message):
 # Simulation
 # ----------------------------------------------------------------------------
 
-def simulate(name, workdir, parameters=None, references=True):
+def included(text, root):
+    """Deck text with its relative .include paths made absolute from root."""
+    def absolute(match):
+        name = match.group(2).strip("\"'")
+        return match.group(1) + (name if os.path.isabs(name) else os.path.join(root, name))
+
+    return re.sub(r"(?im)^(\s*\.include\s+)(\S+)\s*$", absolute, text)
+
+
+def probed(circuit, placements=None):
+    """The circuit with nets of named instances renamed, each rename used exactly once."""
+    lines = circuit.splitlines()
+    for instance, renames in (placements or PROBE_NETS).items():
+        found = [index for index, line in enumerate(lines)
+                 if line.split() and line.split()[0].lower() == instance]
+        if len(found) != 1:
+            raise BenchError(f"the loop circuit places {instance} {len(found)} times, not once")
+        if found[0] + 1 < len(lines) and lines[found[0] + 1].lstrip().startswith("+"):
+            raise BenchError(f"{instance} in the loop circuit runs on to a second line")
+        words = lines[found[0]].split()
+        for net, probe in renames.items():
+            if words[1:-1].count(net) != 1:
+                raise BenchError(f"{instance} in the loop circuit has no single node {net}")
+            words[words.index(net, 1, len(words) - 1)] = probe
+        lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, workdir, parameters=None, references=True, circuit=None):
     """Run bench/model_NAME.spice at the corner and return its printed figures."""
     root = os.getcwd()
     deck = os.path.join(workdir, f"{name}.sp")
+    with open(os.path.join(root, "bench", f"model_{name}.spice")) as stream:
+        block = included(stream.read(), root)
     with open(deck, "w") as stream:
         stream.write(f"* AZOT model bench, {name} block\n")
         stream.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         stream.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
         if references:
             stream.write(f".include {root}/bench/references.spice\n")
+        if circuit:
+            stream.write(circuit)
+            stream.write(f".param fclk = {float(os.environ['SIGNOFF_FCLK']):.10g}\n")
         for key, value in (parameters or {}).items():
             stream.write(f".param {key} = {value:.10g}\n")
-        stream.write(f".include {root}/bench/model_{name}.spice\n.end\n")
+        stream.write(block)
+        stream.write(".end\n")
     try:
         return ngspice.figures(ngspice.run(deck, workdir, name))
     except ngspice.SimulationError as error:
@@ -101,23 +144,42 @@ def switch_block(workdir, corner):
     return numpy.array(levels), numpy.array(ohms)
 
 
-def transfer(time, vout, vid, vdiff):
-    """Output and vid at each step of vdiff, the mean of the falling and the rising ramp.
+def transfer(time, vout, vid):
+    """vid at each output level of the grid, the mean of the rising and the falling ramp.
 
-    The ramp is slow enough for the OTA, whose small lag then adds to vid with
-    opposite signs on the two ramps, so the mean is the static curve.
+    The ramps are slow for the OTA, whose small lag then adds to vid with
+    opposite signs on the two, so the mean is the static curve.
     """
-    outputs, inputs = [], []
+    inputs = []
     for start, stop in ((1, 3), (3, 5)):
         inside = (time >= start * RAMP_S) & (time <= stop * RAMP_S)
-        order = numpy.argsort(vdiff[inside])
-        drive = vdiff[inside][order]
-        if drive.size < 10 or drive[0] > TRANSFER_GRID_V[0] or drive[-1] < TRANSFER_GRID_V[-1]:
-            raise BenchError("the hold block's ramp of vdiff does not cover "
+        order = numpy.argsort(vout[inside])
+        output = vout[inside][order]
+        if output.size < 10 or output[0] > TRANSFER_GRID_V[0] or output[-1] < TRANSFER_GRID_V[-1]:
+            raise BenchError("the hold block's output ramp does not cover "
                              f"{TRANSFER_GRID_V[0]} to {TRANSFER_GRID_V[-1]} V")
-        outputs.append(numpy.interp(TRANSFER_GRID_V, drive, vout[inside][order]))
-        inputs.append(numpy.interp(TRANSFER_GRID_V, drive, vid[inside][order]))
-    return (outputs[0] + outputs[1])[::-1] / 2, (inputs[0] + inputs[1])[::-1] / 2
+        inputs.append(numpy.interp(TRANSFER_GRID_V, output, vid[inside][order]))
+    return TRANSFER_GRID_V.copy(), (inputs[0] + inputs[1]) / 2
+
+
+def without_nan_devices(text):
+    """The noise listing less its per-device lines that read nan, and their names.
+
+    ngspice prints each device's noise as the root of its integrated power,
+    which reads nan where that power rounds below zero, as it does for the
+    fully-on discharge devices of the off switches at ff_cold. Such a device
+    counts as silent. The total must still be a number, and read_devices
+    still refuses devices that add up to more than it.
+    """
+    kept, dropped = [], []
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if equals and name != "onoise_total" and value.strip().lower() in ("nan", "-nan"):
+            dropped.append(name)
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n", dropped
 
 
 def noise_groups(workdir):
@@ -126,7 +188,9 @@ def noise_groups(workdir):
     if not os.path.isfile(listing):
         raise BenchError("the hold block wrote no noise_devices.txt")
     with open(listing) as stream:
-        text = stream.read()
+        text, dropped = without_nan_devices(stream.read())
+    if dropped:
+        print(f"hold noise: {len(dropped)} device lines read nan and count as silent")
     with open(os.environ["SIGNOFF_NETLIST"]) as stream:
         netlist = stream.read()
     try:
@@ -136,36 +200,25 @@ def noise_groups(workdir):
         raise BenchError(f"hold noise by device: {error}") from None
 
 
-def hold_block(workdir, corner, ron_hold):
+def hold_block(workdir, corner):
     names = ["c_top_p_f", "c_top_n_f", "cs_hold_p_f", "cs_hold_n_f", "c_ota_p_f", "c_ota_n_f",
              "hold_noise_v2"]
-    figures = simulate("hold", workdir, {"ron_hold": ron_hold, "ramp": RAMP_S})
-    summing, target, ramp_miss = need(figures, ["summing_cm_v", "target_cm_v",
-                                                "ramp_summing_miss_v"], "hold")
-    if abs(summing - target) > SUMMING_MISS_V:
-        raise BenchError(f"the hold block's summing nodes sit at {summing:.4f} V, "
-                         f"not at their hold level {target:.4f} V")
-    if ramp_miss > SUMMING_MISS_V:
-        raise BenchError(f"the hold block's summing nodes sit {ramp_miss * 1e3:.1f} mV off "
-                         "their hold level at the start of the transfer ramp")
+    root = os.getcwd()
+    with open(os.path.join(root, LOOP_CIRCUIT)) as stream:
+        circuit = probed(included(stream.read(), root))
+    figures = simulate("hold", workdir, {"ramp": RAMP_S}, references=False, circuit=circuit)
     values = dict(zip(names, need(figures, names, "hold")))
-    time, waves = columns(os.path.join(workdir, "transfer.txt"), 3)
-    vout, vid = transfer(time, *waves)
+    loop_figures = {}
+    for kind in ("ota_rolloff", "loop_gain"):
+        loop_figures[kind] = dict(zip(GAIN_POINTS, need(
+            figures, [f"{kind}_{point}_db" for point in GAIN_POINTS], "hold")))
+    time, (vout, vid) = columns(os.path.join(workdir, "transfer.txt"), 2)
+    vout, vid = transfer(time, vout, vid)
     write_block(os.path.join(workdir, "hold.txt"), f"hold stage at {corner}", {
         "vout_v": vout, "vid_v": vid, **values})
-    return values
-
-
-def track_block(workdir, corner, ron_track, ron_short, beta):
-    figures = simulate("track", workdir, {"ron_track": ron_track, "ron_short": ron_short,
-                                          "beta": beta})
-    summing, reset = need(figures, ["summing_cm_v", "reset_v"], "track")
-    if abs(summing - reset) > SUMMING_MISS_V:
-        raise BenchError(f"the track block's summing nodes sit at {summing:.4f} V, "
-                         f"not at vcmx {reset:.4f} V")
-    (noise,) = need(figures, ["sampled_noise_v2"], "track")
     write_block(os.path.join(workdir, "track.txt"), f"sampled noise at {corner}, .noise estimate",
-                {"sampled_noise_v2": noise})
+                {"sampled_noise_v2": need(figures, ["sampled_noise_v2"], "hold")[0]})
+    return values, loop_figures
 
 
 def sampling_block(workdir, corner, c_ota, fclk):
@@ -204,7 +257,47 @@ def gains_db(parameters):
     return 20 * math.log10(centre), 20 * math.log10(numpy.min(slopes[inside]))
 
 
-def report(parameters, hold_values, sampled_v2, corner, temp_c, vicm, fclk, seed, directory):
+def ota_gain_db(vout, vid, level):
+    """Incremental OTA gain at a differential output level, read between segments."""
+    vout, vid = numpy.asarray(vout, dtype=float), numpy.asarray(vid, dtype=float)
+    if vout.size < 3 or vout.size != vid.size or numpy.any(numpy.diff(vout) <= 0):
+        raise BenchError("the transfer needs three or more points of rising output")
+    middles = (vout[1:] + vout[:-1]) / 2
+    if not middles[0] <= level <= middles[-1]:
+        raise BenchError(f"the transfer does not reach {level} V")
+    where = int(numpy.searchsorted(middles, level))
+    near = slice(max(where - 1, 0), where + 1)
+    steps = numpy.diff(vid)
+    if numpy.any(steps[near] <= 0):
+        raise BenchError(f"vid does not rise with the output at {level} V, so the OTA has no gain")
+    return 20 * math.log10(float(numpy.interp(level, middles, numpy.diff(vout) / steps)))
+
+
+def gain_agreement_db(static_db, rolloff_db, loop_db, beta):
+    """Largest distance of the model's OTA gain from the loop gain over beta, in dB.
+
+    The loop gain is read at 10 kHz, above the OTA's dominant pole, so the
+    static gain is first taken down by the OTA's roll-off to 10 kHz as the
+    loop sees it.
+    """
+    if not 0 < beta <= 1:
+        raise BenchError(f"feedback factor {beta} is outside 0 to 1")
+    worst = None
+    for point in GAIN_POINTS:
+        try:
+            values = [float(table[point]) for table in (static_db, rolloff_db, loop_db)]
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"no gain figure at the {point} point") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"a gain figure at the {point} point is not a number")
+        static, rolloff, loop = values
+        distance = abs(static - rolloff - (loop - 20 * math.log10(beta)))
+        worst = distance if worst is None else max(worst, distance)
+    return worst
+
+
+def report(parameters, hold_values, loop_figures, sampled_v2, corner, temp_c, vicm, fclk,
+           seed, directory):
     switch = model.read_block(os.path.join(directory, "switch.txt"), ("cs_p_f", "cs_n_f"))
     sampling = model.read_block(os.path.join(directory, "sampling.txt"), ("code", "code_held_v"))
     step, inl = model.trim_step_and_inl([int(code) for code in sampling["code"]],
@@ -225,6 +318,15 @@ def report(parameters, hold_values, sampled_v2, corner, temp_c, vicm, fclk, seed
     print(f"beta = {parameters.beta:.4f}")
     print(f"gain_db = {gain:.2f}")
     print(f"gain_swing_db = {gain_swing:.2f}")
+    static = {point: ota_gain_db(parameters.vout_v, parameters.vid_v, level)
+              for point, level in GAIN_POINTS.items()}
+    for name, table in (("ota_gain", static), ("ota_rolloff", loop_figures["ota_rolloff"]),
+                        ("loop_gain", loop_figures["loop_gain"])):
+        for point in GAIN_POINTS:
+            print(f"{name}_{point}_db = {table[point]:.2f}")
+    agreement = gain_agreement_db(static, loop_figures["ota_rolloff"],
+                                  loop_figures["loop_gain"], parameters.beta)
+    print(f"gain_agreement_db = {agreement:.2f}")
     print(f"injection_uv = {numpy.max(numpy.abs(model.injection(swing, parameters))) * 1e6:.2f}")
     print(f"offset_mv = {float(model.held(0.0, parameters)) * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
@@ -260,28 +362,25 @@ def main():
         seed = int(seed_text) if seed_text else DEFAULT_SEED
     except ValueError as error:
         fail(f"a corner setting is not a number: {error}")
-    for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt", "noise_devices.txt"):
+    for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt", "noise_devices.txt",
+                 "transfer.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
 
     try:
-        # switch, then the blocks that take its on-resistance
-        levels, ohms = switch_block(workdir, corner)
+        # blocks
+        levels, _ = switch_block(workdir, corner)
         if not levels[0] <= min(vicm, vcm) <= max(vicm, vcm) <= levels[-1]:
             raise BenchError(f"the switch levels {levels[0]} to {levels[-1]} V miss vicm or vcm")
-        hold_values = hold_block(workdir, corner, float(numpy.interp(vcm, levels, ohms)))
-        beta = ((hold_values["cs_hold_p_f"] + hold_values["cs_hold_n_f"])
-                / (hold_values["c_top_p_f"] + hold_values["c_top_n_f"]))
-        track_block(workdir, corner, float(numpy.interp(vicm, levels, ohms)),
-                    float(numpy.interp(vcm, levels, ohms)), beta)
+        hold_values, loop_figures = hold_block(workdir, corner)
         sampling_block(workdir, corner, (hold_values["c_ota_p_f"] + hold_values["c_ota_n_f"]) / 2,
                        fclk)
 
         # model
         parameters = model.parameters_from_blocks(workdir)
         track = model.read_block(os.path.join(workdir, "track.txt"), ("sampled_noise_v2",))
-        report(parameters, hold_values, float(track["sampled_noise_v2"][0]), corner, temp_c,
-               vicm, fclk, seed, workdir)
+        report(parameters, hold_values, loop_figures, float(track["sampled_noise_v2"][0]),
+               corner, temp_c, vicm, fclk, seed, workdir)
         result = model.figures(parameters, vicm, fclk, seed)
     except (OSError, BenchError, model.ModelError, spectrum.SpectrumError) as error:
         fail(str(error))

@@ -70,6 +70,20 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* The CMFB capacitors settle to a common mode that depends on how finely each
+* switch edge is stepped, so the step is held near 0.1 ns from 1 ns before
+* to 5 ns after every clock edge. ngspice has no maximum step that changes
+* with time, and breakpoints restart the step in first order, so vwin lets a
+* 1.35 GHz sine onto a 1 pF capacitor that nothing else sees, and the
+* trapezoidal error of that charge sets the step.
+.param fpace = 1.35e9
+vwin  window 0 pulse(0 1 {tclk/2-1n} 0.5n 0.5n 5n {tclk/2})
+bpace pace   0 v = v(window)*sin(6.2831853*fpace*time)
+cpace pace   0 1p
+
+* ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
 * No operating point: every node starts at zero. The second run starts the
@@ -87,7 +101,9 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * Hold k is the k-th hold after the supply reaches vdd. Its held error is
 * read 90 % into the hold and its common mode 2 ns before the hold ends.
 * The figure is the number of the last hold that misses either limit, plus
-* one, so it is zero when every hold is in limits.
+* one, so it is zero when every hold is in limits. Outside the windows of
+* vwin the maximum step is 2 ns. Against a fixed 0.1 ns step the settled
+* holds move by 20 uV in held error and 0.1 mV in common mode.
 .control
 let stop = (ceil(tramp/tclk) + holds) * tclk
 set tstop = "$&stop"
@@ -95,7 +111,7 @@ set worst = 0
 foreach start 0 $&supply
   alterparam cmfb_start = $start
   reset
-  tran 0.1n $tstop uic
+  tran 0.1n $tstop 0 2n uic
   let first = ceil(tramp/tclk)
   let differential = v(outp) - v(outn)
   let common = (v(outp) + v(outn))/2 - v(vcm)

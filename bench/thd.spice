@@ -58,12 +58,23 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* Every corner of vpace is a breakpoint, and .control places one every
+* 0.2 ns from 0.5 ns before each sampling edge to 8 ns after it. ngspice
+* restarts from a short first-order step at each, so every sample is taken
+* on the same time points. Their small error is then the same in every
+* sample, a fixed delay of about 0.1 ps that no harmonic sees, and the
+* floor stays below -150 dBc while the rest of the cycle takes 2 ns steps.
+vpace pace 0 pwl(0 0 {tclk} 0) r=0
+rpace pace 0 1k
+
+* ----------------------------------------------------------------------------
 * Simulator options
 * ----------------------------------------------------------------------------
 * The default tolerances leave a few ps of numerical error in each sampling
 * instant, a floor near -102 dBc per bin that the THD reads as distortion.
-* Halving these values again, or halving the maximum step, moves the tt
-* figure by less than 0.5 dB.
+* Halving these values again moves the tt figure by less than 0.5 dB.
 .options reltol=5e-5 abstol=5e-13 vntol=5e-7 chgtol=5e-15
 
 * ----------------------------------------------------------------------------
@@ -80,9 +91,20 @@ op
 let start = v(xdut.cmref)
 alterparam cmfb_start = $&start
 reset
+
+* sampling-edge breakpoints
+set pace = ( 0 0 )
+let t = tclk/2 - 0.5n
+let tend = tclk/2 + 8n
+while t < tend
+  set pace = ( $pace $&t 0 )
+  let t = t + 0.2n
+end
+alter @vpace[pwl] = [ $pace $&tclk 0 ]
+
 let stop = (warmup + 64) * tclk
 set tstop = "$&stop"
-tran 0.1n $tstop
+tran 0.1n $tstop 0 2n
 let differential = v(outp) - v(outn)
 set tranplot = $curplot
 let held = vector(64)

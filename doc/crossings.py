@@ -23,7 +23,8 @@ Crossing corners
 The sign-off corners of ``signoff/azot.toml`` pair slow transistors with low
 supply and fast transistors with high supply. The corners below cross them,
 and move the resistors and capacitors against the transistors. Each block is
-run on its shortest bench. The figures come from one ``make crossings`` run
+run on its shortest bench, and the core's linearity on the full-scale sine of
+the thd bench. The figures come from one ``make crossings`` run
 on {date}, made with ``signoff sim signoff/crossings.toml``, with
 ``azot_bootstrap`` and ``azot_sampcap`` simulated from their extracted
 layouts and every other cell from its schematic. signoff calls such a run
@@ -50,7 +51,15 @@ that signoff printed for the row's worst corner.
    :header-rows: 1
 
 {table}
+
+3. Distortion
+-------------
+
+The thd row samples a coherent full-scale sine at bin 31 of 64 on the core.
+{distortion}
 """
+
+THD_ROW = "thd"
 
 
 def fail(message):
@@ -89,6 +98,27 @@ def read_status(table):
             fail(f"unread line in {table}: {line.strip()}")
         status[cells[0]] = (cells[1], cells[7])
     return status
+
+
+def worst_thd(figures):
+    """Crossing with the highest THD, and that THD in dBc."""
+    by_corner = figures.get(THD_ROW)
+    if not by_corner:
+        fail(f"no figure of row {THD_ROW} in the run")
+    for corner, (value, unit) in by_corner.items():
+        if unit != "dBc":
+            fail(f"row {THD_ROW} at {corner} is in {unit!r}, not dBc")
+    corner = max(by_corner, key=lambda name: by_corner[name][0])
+    return corner, by_corner[corner][0]
+
+
+def distortion_sentence(figures, names):
+    corner, value = worst_thd(figures)
+    missing = [name for name in names if name not in figures[THD_ROW]]
+    sentence = f"The THD is worst at {corner}, {value:.1f} dBc."
+    if missing:
+        sentence += f" It was not measured at {', '.join(missing)}."
+    return sentence
 
 
 def main():
@@ -148,7 +178,8 @@ def main():
         table += [f"     - {limit}", f"     - {verdict}", f"     - {', '.join(sorted(netlists[row]))}"]
 
     date = datetime.date.fromtimestamp(os.path.getmtime(values_path)).isoformat()
-    print(HEADER.format(date=date, corners="\n".join(corner_lines), table="\n".join(table)), end="")
+    print(HEADER.format(date=date, corners="\n".join(corner_lines), table="\n".join(table),
+                        distortion=distortion_sentence(figures, names)), end="")
 
 
 if __name__ == "__main__":

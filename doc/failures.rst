@@ -218,8 +218,11 @@ refuses a run where either is more than 5 mV off it. The gain reads 62 to
 The model's hold block gives 293 uV rms of noise frozen in hold at tt and
 385 uV at ff_hot, from ``.noise`` of the hold stage, against about 120 uV
 in the plan. The folding current sinks give 56 % of it. The model SNDR still
-meets 60 dB, with 0.4 dB to spare at ff_hot. No fix has been tried. Longer
-or lower-gm sinks would lower it at the cost of folding-node headroom.
+meets 60 dB, with 0.4 dB to spare at ff_hot. The redesign of notes 21
+and 25 degenerates the sinks with 160 ohm of poly, loads each output with
+0.45 pF and compensates the boosters, so the hold loop crosses over at 55
+to 96 MHz in place of 90 to 162 MHz. The model's hold block now gives
+139 uV at tt and 185 uV at ff_hot.
 
 19. One trim deck for the core and the macro
 --------------------------------------------

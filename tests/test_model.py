@@ -8,7 +8,7 @@ import pathlib
 import numpy
 import pytest
 
-from azot import model, spectrum
+from azot import model, noise, spectrum
 
 PATH = pathlib.Path(__file__).resolve().parents[1] / "bench" / "model.py"
 SPEC = importlib.util.spec_from_file_location("model_bench", PATH)
@@ -313,27 +313,24 @@ def test_missing_wrdata_fails(tmp_path):
         bench.columns(str(tmp_path / "wave.txt"), 2)
 
 
-def ramp_waves(lag_v):
+def ramp_waves(lag_v, top=0.8):
     """A hold-block ramp whose vid carries a lag of opposite sign on the two ramps."""
     time = numpy.linspace(0, 5 * bench.RAMP_S, 5001)
-    vdiff = numpy.interp(time, numpy.array([0, 1, 3, 5]) * bench.RAMP_S, [0, -0.75, 0.75, -0.75])
-    vout = -0.999 * vdiff
-    rising = numpy.gradient(vdiff, time) > 0
+    vout = numpy.interp(time, numpy.array([0, 1, 3, 5]) * bench.RAMP_S, [0, -top, top, -top])
+    rising = numpy.gradient(vout, time) > 0
     vid = 1e-4 * vout + 2e-6 * vout ** 3 + numpy.where(rising, lag_v, -lag_v)
-    return time, vout, vid, vdiff
+    return time, vout, vid
 
 
 def test_transfer_cancels_the_ramp_lag():
     vout, vid = bench.transfer(*ramp_waves(5e-6))
-    assert numpy.all(numpy.diff(vout) > 0)
-    assert vout[0] == pytest.approx(-0.999 * 0.7) and vout[-1] == pytest.approx(0.999 * 0.7)
+    assert numpy.array_equal(vout, bench.TRANSFER_GRID_V)
     assert vid == pytest.approx(1e-4 * vout + 2e-6 * vout ** 3, abs=1e-12)
 
 
 def test_short_ramp_fails():
-    time, vout, vid, vdiff = ramp_waves(0.0)
     with pytest.raises(bench.BenchError, match="does not cover"):
-        bench.transfer(time, vout, vid, 0.9 * vdiff)
+        bench.transfer(*ramp_waves(0.0, top=0.65))
 
 
 def test_gains_from_the_transfer():
@@ -341,3 +338,171 @@ def test_gains_from_the_transfer():
     centre, lowest = bench.gains_db(parameters)
     assert centre == pytest.approx(80.0, abs=0.05)
     assert lowest < centre - 3
+
+
+@pytest.mark.parametrize("level", [0.0, 0.6, -0.6])
+def test_ota_gain_at_a_level(level):
+    vout = numpy.linspace(-0.7, 0.7, 561)
+    vid = vout / 1e4 + 2e-5 * vout ** 3
+    expected = -20 * math.log10(1e-4 + 6e-5 * level ** 2)
+    assert bench.ota_gain_db(vout, vid, level) == pytest.approx(expected, abs=0.01)
+
+
+def test_ota_gain_sees_a_lower_gain_at_the_ends():
+    vout = numpy.linspace(-0.7, 0.7, 57)
+    vid = vout / 1e4 + 2e-5 * vout ** 3
+    mid = bench.ota_gain_db(vout, vid, 0.0)
+    assert mid == pytest.approx(80.0, abs=0.01)
+    assert bench.ota_gain_db(vout, vid, 0.6) < mid - 1
+    assert bench.ota_gain_db(vout, vid, -0.6) < mid - 1
+
+
+def test_ota_gain_outside_the_transfer_fails():
+    vout = numpy.linspace(-0.5, 0.5, 21)
+    with pytest.raises(bench.BenchError, match="does not reach 0.6 V"):
+        bench.ota_gain_db(vout, vout / 1e4, 0.6)
+
+
+def test_ota_gain_with_falling_vid_fails():
+    vout = numpy.linspace(-0.7, 0.7, 57)
+    vid = vout / 1e4
+    vid[40:] = vid[40] - (vid[40:] - vid[40])
+    with pytest.raises(bench.BenchError, match="no gain"):
+        bench.ota_gain_db(vout, vid, 0.6)
+    assert bench.ota_gain_db(vout, vid, 0.0) == pytest.approx(80.0, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Gain agreement with the loop bench
+# ----------------------------------------------------------------------------
+
+def points(mid, high, low):
+    return {"mid": mid, "high": high, "low": low}
+
+
+def test_agreement_known_answer():
+    # 86 dB static less 6 dB of roll-off is 80 dB at 10 kHz, and beta 0.5
+    # takes 6.02 dB off that in the loop gain
+    static = points(86.0, 84.0, 83.0)
+    rolloff = points(6.0, 5.5, 5.0)
+    loop = points(80.0 - 6.0206, 78.5 - 6.0206, 78.0 - 6.0206)
+    assert bench.gain_agreement_db(static, rolloff, loop, 0.5) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst", ["mid", "high", "low"])
+def test_agreement_takes_the_worst_point_either_way(worst):
+    static = points(80.0, 80.0, 80.0)
+    zero = points(0.0, 0.0, 0.0)
+    for sign in (1, -1):
+        loop = points(80.0, 80.0, 80.0)
+        loop[worst] += sign * 1.5
+        others = [point for point in loop if point != worst]
+        loop[others[0]] -= sign * 0.5
+        assert bench.gain_agreement_db(static, zero, loop, 1.0) == pytest.approx(1.5)
+
+
+def test_agreement_counts_beta_with_its_sign():
+    static = points(80.0, 80.0, 80.0)
+    zero = points(0.0, 0.0, 0.0)
+    loop = points(80.0, 80.0, 80.0)
+    assert bench.gain_agreement_db(static, zero, loop, 0.5) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("table, point, value", [
+    ("loop", "low", None),
+    ("static", "high", "eighty"),
+    ("rolloff", "mid", float("nan")),
+])
+def test_agreement_with_a_missing_or_garbled_figure_fails(table, point, value):
+    tables = {"static": points(80.0, 79.0, 79.0), "rolloff": points(5.0, 5.0, 5.0),
+              "loop": points(75.0, 74.0, 74.0)}
+    if value is None:
+        del tables[table][point]
+    else:
+        tables[table][point] = value
+    with pytest.raises(bench.BenchError, match=f"{point} point"):
+        bench.gain_agreement_db(tables["static"], tables["rolloff"], tables["loop"], 0.74)
+
+
+@pytest.mark.parametrize("beta", [0.0, -0.7, 1.3])
+def test_agreement_with_a_beta_outside_0_to_1_fails(beta):
+    flat = points(80.0, 80.0, 80.0)
+    with pytest.raises(bench.BenchError, match="outside 0 to 1"):
+        bench.gain_agreement_db(flat, points(0.0, 0.0, 0.0), flat, beta)
+
+
+# ----------------------------------------------------------------------------
+# Hold deck
+# ----------------------------------------------------------------------------
+
+CIRCUIT = """* loop circuit
+xcs    top_p bot_p top_n bot_n 0                 azot_sampcap
+xota   top_n top_p drivep driven cmfb cmref ibias vdd 0  azot_ota
+rh_csp top_p hn_csp {rhold}
+"""
+
+
+def test_probes_split_only_the_named_instances():
+    text = bench.probed(CIRCUIT)
+    lines = text.splitlines()
+    assert lines[1].split() == ["xcs", "top_p", "csb_p", "top_n", "csb_n", "0", "azot_sampcap"]
+    assert lines[2].split()[1:3] == ["ota_inp", "ota_inn"]
+    assert lines[2].split()[-1] == "azot_ota"
+    assert lines[3] == "rh_csp top_p hn_csp {rhold}"
+
+
+def test_probe_at_a_missing_instance_fails():
+    with pytest.raises(bench.BenchError, match="places xota 0 times"):
+        bench.probed(CIRCUIT.replace("xota", "xamp"))
+
+
+def test_probe_at_a_missing_net_fails():
+    with pytest.raises(bench.BenchError, match="no single node bot_n"):
+        bench.probed(CIRCUIT.replace("bot_n", "bottom_n"))
+
+
+def test_probe_at_a_continued_instance_fails():
+    text = CIRCUIT.replace("0  azot_ota", "0\n+ azot_ota")
+    with pytest.raises(bench.BenchError, match="second line"):
+        bench.probed(text)
+
+
+def test_includes_are_made_absolute():
+    text = ".include bench/references.spice\n.include /abs/cells.spice\n.control\n"
+    lines = bench.included(text, "/work/root").splitlines()
+    assert lines == [".include /work/root/bench/references.spice", ".include /abs/cells.spice",
+                     ".control"]
+
+
+# ----------------------------------------------------------------------------
+# Hold noise listing
+# ----------------------------------------------------------------------------
+
+LISTING = """onoise_total = 5.0000000000e-05
+onoise_total.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt = 4.0000000000e-05
+onoise_total.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.id = 4.0000000000e-05
+onoise_total.m.xsin_p.x18.msky130_fd_pr__nfet_g5v0d10v5 = -nan
+inoise_total.m.xsin_p.x18.msky130_fd_pr__nfet_g5v0d10v5 = nan
+onoise_total.m.xsho.xm2.msky130_fd_pr__nfet_01v8 = 3.0000000000e-05
+"""
+
+
+def test_nan_devices_are_left_out():
+    text, dropped = bench.without_nan_devices(LISTING)
+    assert dropped == ["onoise_total.m.xsin_p.x18.msky130_fd_pr__nfet_g5v0d10v5",
+                       "inoise_total.m.xsin_p.x18.msky130_fd_pr__nfet_g5v0d10v5"]
+    total, devices = noise.read_devices(text)
+    assert total == pytest.approx(2.5e-9)
+    assert devices == pytest.approx({"xota.xm1": 1.6e-9, "xsho.xm2": 0.9e-9})
+
+
+def test_nan_total_still_fails():
+    text, _ = bench.without_nan_devices(LISTING.replace("5.0000000000e-05", "nan", 1))
+    with pytest.raises(noise.NoiseError, match="onoise_total"):
+        noise.read_devices(text)
+
+
+def test_devices_above_the_total_still_fail():
+    text, _ = bench.without_nan_devices(LISTING.replace("5.0000000000e-05", "4.0000000000e-05", 1))
+    with pytest.raises(noise.NoiseError, match="more than the total"):
+        noise.read_devices(text)
