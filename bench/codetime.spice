@@ -106,9 +106,9 @@ cpace pace   0 1p
 * At each code edge the figures are the time from the last flip-around
 * switch off to the last code bit at the DAC crossing half supply, and from
 * that bit to the first flip-around switch on in the next hold. Outside the
-* windows of vwin the maximum step is 1 ns. The figures then lie within 5 ps
-* of a run at a fixed 20 ps maximum step, where a fixed 50 ps step leaves
-* them up to 21 ps off.
+* windows of vwin the maximum step is 1 ns. The figures then lie within 7 ps
+* of a run at a fixed 20 ps maximum step, at tt and ff_cold, where a fixed
+* 50 ps step leaves them up to 40 ps off.
 .control
 op
 let start = v(xdut.xcore.cmref)

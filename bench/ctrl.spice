@@ -79,9 +79,9 @@ cpace pace   0 1p
 * Before each rising edge the pins are read, and 40 ns after it the
 * outputs. Edges 1 and 2 belong to the reset synchroniser, so the register
 * holds code 0 until edge 3 and takes the pins from then on. Outside the
-* window of vwin the maximum step is 2 ns. The delay then reads 20 ps
-* longer than with a fixed 0.5 ns step, and moves by 6 ps when the step in
-* the window is doubled.
+* window of vwin the maximum step is 2 ns. The delay moves by 6 ps when the
+* step in the window is doubled. A fixed 0.5 ns step read it 20 ps short at
+* tt and 0.4 ns short at ff_hot.
 .control
 let stop = (edges + 0.6)*tclk
 set tstop = "$&stop"

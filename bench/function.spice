@@ -102,7 +102,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 64 cycles. The maximum step is 2 ns, because every corner of the clock and
 * level sources is a breakpoint that restarts ngspice from a short step, and
 * the truncation error keeps it short through each edge. Against 0.25 ns it
-* moves the held error by 11 uV and the power by less than 0.01 %, in half
+* moves the held error by 15 uV and the power by less than 0.01 %, in half
 * the time. A register edge missed at that step would leave code 0, 13 mV
 * off.
 .control

@@ -64,8 +64,9 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 0.2 ns from 0.5 ns before each sampling edge to 8 ns after it. ngspice
 * restarts from a short first-order step at each, so every sample is taken
 * on the same time points. Their small error is then the same in every
-* sample, a fixed delay of about 0.1 ps that no harmonic sees, and the
-* floor stays below -150 dBc while the rest of the cycle takes 2 ns steps.
+* sample, a fixed delay of 0.1 to 1 ps that no harmonic sees, while the rest
+* of the cycle takes steps of up to 2 ns. The floor lies 4 to 9 dB below
+* that of a fixed 0.1 ns step.
 vpace pace 0 pwl(0 0 {tclk} 0) r=0
 rpace pace 0 1k
 

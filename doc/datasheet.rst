@@ -590,9 +590,11 @@ The model holds each sample as the input at the sampling instant, lagged by
 the bootstrapped switch's on-resistance and the 100 ohm source driving the
 bottom plate, through the hold stage's static transfer, plus the signal
 dependent injection, the offset and trim, and noise. Its parameters come
-from block runs of the same netlists at each corner (``bench/model.py``),
-and the noise is an estimate from ``.noise``, because ngspice has no
-periodic noise analysis. The table gives the block figures at tt.
+from block runs of the same netlists at each corner (``bench/model.py``).
+The hold block is the loop bench's network, with the real CMFB in its hold
+state and the real off switches. The noise is an estimate from ``.noise``,
+because ngspice has no periodic noise analysis. The table gives the block
+figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -604,23 +606,90 @@ periodic noise analysis. The table gives the block figures at tt.
    * - bottom-plate time constant with the source
      - 146 ps
    * - OTA gain at mid-scale and at the swing edge
-     - 63.9 dB, 63.8 dB
+     - 85.2 dB, 84.7 dB
    * - signal-dependent injection over full scale, at most
-     - 1.4 uV
+     - 1.1 uV
    * - DAC step and INL
      - 0.830 mV, 0.0005 steps
    * - sampled noise, .noise estimate (2kT/(beta Cs))
-     - 94 uV rms (99 uV)
+     - 97 uV rms (102 uV)
    * - noise frozen in hold, .noise estimate
-     - 293 uV rms
+     - 134 uV rms
    * - THD of the switch, hold and injection terms alone
-     - -134.6, -121.5, -139.6 dBc
+     - -134.6, -129.8, -138.3 dBc
 
-The hold stage's gain curve sets the THD. The noise frozen in hold is
-about three times the plan's budget (``doc/failures.rst``, note 18), and it
-sets the SNDR: 60.4 dB at ff_hot against the 60 dB limit. The spectrum
-below compares the transistor record (64 samples) with the noiseless model
-(4096 samples) at tt.
+The OTA's gain is checked against the loop bench at mid-swing and at both
+swing ends. Its dominant pole lies near 5 kHz, so the static gain is
+brought to 10 kHz by the loop's own roll-off from 10 Hz before the two are
+compared (row ``gain_agreement``). The worst gain at the swing edge is
+79.8 dB at ss_hot.
+
+The hold noise is split by device group in the next table, from ``.noise``
+of the hold block at tt and at ff_hot, the corner with the most noise.
+These figures are estimates. Groups add as powers, and "other" holds the
+real switches, the clock generator and the rest of the total. The sinks'
+degeneration resistors are in "OTA resistors".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - tt
+     - ff_hot
+   * - sinks
+     - folding current sinks on cmfb
+     - 61.0 uV
+     - 81.4 uV
+   * - OTA resistors
+     - sink degeneration, replica and booster-reference poly
+     - 57.6 uV
+     - 76.2 uV
+   * - pair
+     - input pair
+     - 55.9 uV
+     - 71.9 uV
+   * - NMOS cascodes
+     - boosted cascodes
+     - 52.8 uV
+     - 68.2 uV
+   * - PMOS sources
+     - folding current sources
+     - 45.6 uV
+     - 59.7 uV
+   * - cascode boost
+     - PMOS cascode-boost loops
+     - 31.2 uV
+     - 37.8 uV
+   * - boosters
+     - NMOS gain boosters with their tails and mirrors
+     - 28.2 uV
+     - 44.7 uV
+   * - PMOS cascodes
+     - boosted cascodes
+     - 26.0 uV
+     - 41.2 uV
+   * - other
+     - switches, clock generator, rest
+     - 20.6 uV
+     - 27.4 uV
+   * - CMFB
+     - switched-capacitor CMFB
+     - 12.0 uV
+     - 14.3 uV
+   * - DAC
+     - trim DAC
+     - 2.3 uV
+     - 2.5 uV
+   * - total
+     -
+     - 134.3 uV
+     - 178.6 uV
+
+The hold noise stays under 200 uV at every corner, and the model SNDR
+is 65.7 dB at ff_hot, its worst corner. The spectrum below compares the
+transistor record (64 samples) with the noiseless model (4096 samples) at
+tt.
 
 .. image:: spectrum.png
    :width: 60%

@@ -224,8 +224,9 @@ model's block runs and the whole macro with its logic.
        to 61.2 dB at the swing edge at ss_hot, under the 62 dB that
        finding 10 asks for.
      - minor
-     - None. The model built on this curve gives -100.7 dBc at ss_hot,
-       far inside the -62 dBc limit.
+     - The 61.2 dB came from the hold block's 2 Mohm DC paths (finding
+       27). On the loop bench's network the redesigned OTA gives 79.8 dB
+       at the swing edge at ss_hot, its worst corner.
      - signoff run: ``model`` bench, figures ``gain_db`` and
        ``gain_swing_db``, and rows ``thd`` and ``model_sndr``.
    * - 24
@@ -246,9 +247,10 @@ model's block runs and the whole macro with its logic.
        of the ready count, and ``make powerup-ready`` runs the macro to
        ready at tt and ss_cold outside CI. The mismatch rows of the trim
        DAC, its crossing rows and its planted fault run on the core
-       (``trimcore`` bench). THD mismatch takes 2 samples, and the common
-       mode and the trim DAC 4, and the function and trim benches take a
-       0.25 ns maximum step, so that CI stays near 30 minutes.
+       (``trimcore`` bench). THD mismatch takes 2 samples and the trim DAC
+       4. The trim bench takes a 0.25 ns maximum step, and the function,
+       thd, codetime and powerup benches take short steps only around
+       their edges (section 3).
      - signoff run: rows ``function``, ``trim_bits``, ``logic_bench``.
        ``make powerup-ready``, recorded in ``doc/datasheet.rst``.
 
@@ -317,6 +319,17 @@ floor, and it moves 0.07 dB when the tolerances are halved again and
 about 40 % more time, so the ``thd_mismatch`` row takes 2 samples in
 place of 8 (finding 25). The spectrum measurement prints ``floor_dbc`` and
 ``thd_above_floor_db`` beside the THD, so a floor that rises is seen.
+
+The thd bench now places a breakpoint every 0.2 ns from 0.5 ns before to
+8 ns after each sampling edge and allows steps of up to 2 ns elsewhere.
+Every sample is then taken on the same time points, so the integration
+error becomes a fixed delay of 0.1 to 1 ps. Against the fixed 0.1 ns step
+of the table, on the same netlist, the THD moved from -123.09 to
+-122.38 dBc at tt and from -107.89 to -107.93 dBc at ss_cold, the floor
+fell by 4 to 9 dB, and the run took 0.3 to 0.5 of the time. At ff_cold
+the old figure stood 2.9 dB above its floor and the new one reads 6.7 dB
+lower. These runs were made with ``signoff sim`` at -j 1 on a shared
+machine.
 
 4. Review of the drawn core and the hold stage
 ----------------------------------------------

@@ -208,9 +208,16 @@ measurement prints the floor beside the THD.
 The first hold block of the model gave an OTA gain of 81 dB. Its summing
 nodes had 1 Gohm DC paths, and leakage moved their common mode away from
 the hold level, where the folding devices sat in a better place than in
-the circuit. The block now sets the summing nodes to their hold level and
-refuses a run where either is more than 5 mV off it. The gain reads 62 to
-66 dB.
+the circuit. The block was then set to the summing nodes' hold level
+through 2 Mohm DC paths, which loaded the outputs and gave 62 to 66 dB,
+too low (``doc/design_review.rst``, finding 27), and then through
+100 Mohm paths, with an ideal common-mode source and no off switches,
+which read up to 5.9 dB above the loop bench at ff_hot (finding 35). The
+hold block now runs on the loop bench's own network, with the real CMFB
+in its hold state and the real off switches, held by the same rounds of
+operating points, each within 1 mV of its target. Its gain agrees with the
+loop bench's within 0.21 to 0.96 dB at every corner (row
+``gain_agreement``).
 
 18. Hold noise three times its budget
 -------------------------------------
@@ -299,3 +306,14 @@ decayed with a 15 ns time constant from 25 ns into hold, a doublet at the
 cascode-bias loops' 9.6 MHz crossover, far below the main loop's 55 MHz.
 Cutting the booster capacitors to 0.1 pF left it at 0.192 mV, and cutting
 the cascode-bias capacitors C10 and C11 to 0.1 pF brought it to 0.052 mV.
+
+26. The gain check at 10 kHz read the OTA's roll-off
+----------------------------------------------------
+
+Read as the model's static OTA gain against the loop gain at 10 kHz over
+the feedback factor, the check gave 5.3 to 6.8 dB at every corner. The
+redesigned OTA has 82 to 87 dB of gain and its dominant pole near 5 kHz,
+so the loop gain has already fallen by 4.3 to 6.6 dB at 10 kHz. The
+model bench now also reads the loop gain at 10 Hz and brings the static
+gain to 10 kHz by that roll-off before it compares. At 10 Hz the loop's
+OTA gain matches the static transfer within 0.1 dB at all three points.

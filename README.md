@@ -130,7 +130,7 @@ More targets are run by hand:
 | `make layout` | the GDS of the drawn cells |
 | `make plots` | the layout PNGs in `doc/` |
 | `make curves` | the datasheet's curves in `doc/`, from the last `signoff run` of `signoff/azot.toml` (needs matplotlib) |
-| `make crossings` | the short benches at the eight crossing corners, rewriting `doc/crossings.rst` |
+| `make crossings` | the short benches and the THD bench at the eight crossing corners, rewriting `doc/crossings.rst` |
 | `make powerup-ready` | the whole macro from power-up to ready at tt and ss_cold, about an hour a corner |
 
 The trim procedure takes the offsets read at codes 4 and 27 at 27 C and 1.8 V:
