@@ -268,8 +268,12 @@ off by its own configuration.
 
 Every row of the specification is listed below with its figure at tt and
 at the worst corner. The figures come from the clean-clone CI run of
-commit 17c11f9 on 2026-12-23 (``.ci/run``, whose ``make test`` runs
-``signoff run signoff/azot.toml``), and the curves of sections 10 to 12
+commit ac598dc on 2026-12-24 (``.ci/run``, whose ``make test`` runs
+``signoff run signoff/azot.toml``) for the function, power, settling,
+THD, loop, common-mode and model rows and the local-loop rows. The offset,
+trim, startup, clock and logic rows still give the run of commit 17c11f9
+on 2026-12-23, made before the hold stage was redesigned, and are not yet
+refreshed, and the curves of sections 10 to 12
 are drawn from the same run by ``doc/plots.py``. The source column says
 where each figure comes from:
 
@@ -296,33 +300,33 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - Source
    * - function_tt, function: held error over a full-scale staircase
      - at most 3 mV
-     - 0.476 mV
-     - 0.582 mV
+     - 0.462 mV
+     - 0.509 mV
      - ff_hot
      - macro
    * - power
      - at most 3 mW at tt
-     - 1.764 mW
+     - 1.761 mW
      - 
      - 
      - macro
    * - settling: error 90 ns into hold after a full-scale step
      - at most 0.4 mV
-     - 0.0001 mV
-     - 0.0049 mV
+     - 0.0002 mV
+     - 0.0025 mV
      - ff_hot
      - core
    * - settling_8msps (stretch): the same at 8 MS/s
      - at most 0.4 mV
-     - 0.0005 mV
-     - 0.0047 mV
-     - ff_hot
+     - 0.0136 mV
+     - 0.0519 mV
+     - ss_hot
      - core
    * - thd, thd_tt: full-scale sine at 2.42 MHz
      - at most -62 dBc
-     - -119.5 dBc
-     - -99.1 dBc
-     - ff_hot
+     - -122.4 dBc
+     - -107.9 dBc
+     - ss_cold
      - core
    * - offset_trimmed: after trim at 27 C and 1.8 V
      - +-0.6 mV
@@ -350,21 +354,21 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - macro
    * - phase_margin: differential loop in hold
      - at least 60 deg
-     - 78.1 deg
-     - 78.0 deg
+     - 73.9 deg
+     - 69.4 deg
      - ss_cold
      - core
    * - cm_phase_margin: common-mode loop in hold
      - at least 45 deg
-     - 72.5 deg
-     - 71.3 deg
-     - ss_cold
+     - 75.3 deg
+     - 73.2 deg
+     - ss_hot
      - core
    * - cm_output: output common mode with a 100 mV input common-mode step
      - at most 15 mV
-     - 4.39 mV
-     - 4.57 mV
-     - ff_cold
+     - 1.51 mV
+     - 2.41 mV
+     - ss_hot
      - core
    * - startup: bias cell from a fast supply ramp
      - at most 2 us
@@ -374,22 +378,22 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - bias cell and OTA
    * - model_sndr: SNDR at full scale, noise estimated from .noise
      - at least 60 dB
-     - 62.77 dB
-     - 60.40 dB
+     - 68.15 dB
+     - 65.74 dB
      - ff_hot
      - model
    * - model_thd_tt
      - at most -62 dBc
-     - -120.8 dBc
+     - -129.5 dBc
      - 
      - 
      - model
    * - thd_agreement_db: model against transistors at tt
      - at most 2 dB
-     - 1.3 dB
+     - 7.1 dB
      - 
      - 
-     - model and core
+     - model and core, **missed**
    * - logic_bench: testbench failures
      - 0
      - 0
@@ -464,10 +468,76 @@ would not catch. They come from the same run.
      - bias cell and OTA
    * - cm_track_phase_margin: common-mode loop in track
      - at least 45 deg
-     - 74.5 deg
-     - 73.3 deg
+     - 80.8 deg
+     - 79.1 deg
      - ss_cold
      - core
+   * - booster_phase_margin: NMOS gain boosters, main loop closed
+     - at least 45 deg
+     - 82.3 deg
+     - 81.6 deg
+     - ff_cold
+     - core
+   * - cascode_loop_phase_margin: PMOS cascode-boost loops
+     - at least 45 deg
+     - 87.8 deg
+     - 87.6 deg
+     - ff_hot
+     - core
+   * - replica_phase_margin: common-mode replica
+     - at least 45 deg
+     - 80.0 deg
+     - 78.1 deg
+     - ff_cold
+     - core
+   * - diode_loop_phase_margin: cascoded bias diodes
+     - at least 45 deg
+     - 90.4 deg
+     - 90.4 deg
+     - every corner
+     - core
+   * - bias_loop_gain_margin: constant-gm bias loop
+     - at least 3 dB
+     - 5.19 dB
+     - 4.92 dB
+     - ff_hot
+     - core
+   * - loops_operating_points: reached only by the transient fallback
+     - 0
+     - 0
+     - 0
+     - every corner
+     - core
+   * - vcmx_overshoot: overshoot over the dip at the start of track
+     - at most 0.2
+     - 0.127
+     - 0.139
+     - ss_hot
+     - core
+   * - vcmx_settle: back within 1 mV, 62.5 ns track at 8 MS/s
+     - at most 62 ns
+     - 32.5 ns
+     - 48.6 ns
+     - ss_cold
+     - core
+   * - cm_return_ratio_min: smallest \|1+T\| of the common-mode loop in hold
+     - at least 0.5
+     - 0.85
+     - 0.85
+     - tt, every corner within 0.02
+     - core
+   * - model_sndr_margin: model SNDR with 3 dB to spare
+     - at least 63 dB
+     - 68.15 dB
+     - 65.74 dB
+     - ff_hot
+     - model
+   * - gain_agreement: model OTA gain against the loop bench
+     - at most 2 dB
+     - 0.23 dB
+     - 0.96 dB
+     - ss_hot
+     - model and core
    * - powerup: holds from supply up until every hold is valid
      - at most 32
      - 14
@@ -510,12 +580,12 @@ would not catch. They come from the same run.
      - -117.8 dBc
      - sample 2
      - core
-   * - cm_output_mismatch: 4 samples
+   * - cm_output_mismatch: 16 samples at tt and at ff_cold
      - at most 15 mV
      - 
-     - 13.4 mV
-     - sample 4
-     - core
+     - 4.78 mV
+     - tt, sample 10
+     - core, from ``signoff sim ... cmfb`` before C10 and C11 were cut
    * - trim_range_mismatch: 4 samples
      - at least 12 mV
      - 
@@ -536,8 +606,10 @@ would not catch. They come from the same run.
      - core
 
 The THD figures are converged at tt (``doc/design_review.rst``,
-section 3). Over the corners the THD ranges from -124.8 dBc at ff_cold to
--99.1 dBc at ff_hot, set by the third harmonic of the OTA's gain curve.
+section 3). Over the corners the THD ranges from -130.8 dBc at ff_cold to
+-107.9 dBc at ss_cold. The model gives -129.5 dBc at tt, 7.1 dB under the
+transistors, and 18.7 dB under them at ss_cold, so the transistors carry a
+distortion term that the model does not (``signoff/pending``).
 
 9. Power
 --------
@@ -546,7 +618,8 @@ The table gives the average power drawn from vdd and the three reference
 pins over five cycles at full rate, from the function bench on the macro.
 The specification limits power at tt only. The bias cell is a constant-gm
 cell on a poly resistor, so its current follows the resistor and the
-process, and ff_hot draws 1.8 times the tt power.
+process, and ff_hot draws 1.75 times the tt power. The design budget is
+2 mW at tt.
 
 .. list-table::
    :header-rows: 1
@@ -558,11 +631,11 @@ process, and ff_hot draws 1.8 times the tt power.
      - ff_cold
      - ff_hot
    * - Power
-     - 1.764 mW
+     - 1.761 mW
      - 1.062 mW
-     - 1.630 mW
-     - 2.049 mW
-     - 3.128 mW
+     - 1.627 mW
+     - 2.042 mW
+     - 3.086 mW
 
 10. Offset and trim
 -------------------
@@ -767,15 +840,13 @@ is not covered by CI, and why.
      - run once by ``make powerup-ready`` at tt and ss_cold (section 13),
        too long for CI
    * - full-scale step in hold (``holdstep`` bench)
-     - no row, run with ``signoff sim`` only
+     - no row, run with ``signoff sim`` only; at tt the small step
+       overshoots by 0 %, settles to 1 % in 5.9 ns, and moves the booster
+       gates by 1.0 mV and the booster reference by 5.2 mV over the hold
    * - device stress
      - missed after three attempts, listed in ``signoff/pending``
-   * - noise frozen in hold
-     - about three times the plan's budget, listed in ``signoff/pending``
-   * - OTA gain at the edge of the output swing
-     - 61.2 dB at ss_hot in the model's hold block against the 62 dB of
-       the linearity budget, listed in ``signoff/pending``; the THD rows
-       are met
+   * - model THD against the transistors at tt
+     - 7.1 dB apart against 2 dB, listed in ``signoff/pending``
    * - random ratio of the capacitor array (stretch)
      - 0.127 % at 3 sigma against a 0.1 % budget, listed in
        ``signoff/pending``

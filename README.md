@@ -97,9 +97,11 @@ corner and the run it comes from, is in the datasheet,
 trim, the model's block figures and the curves. In short, every row is met
 except `stress`, which is missed after three recorded attempts: a 1.8 V
 device in the clock generator sees up to 123.7 mV over vdd at ss_cold. The
-THD is -119.5 dBc at tt and -99.1 dBc at worst (ff_hot), the model gives
--120.8 dBc at tt, 1.3 dB from the transistors, and its SNDR is 60.4 dB at
-worst against 60 dB. Items not met or not built are listed in
+THD is -122.4 dBc at tt and -107.9 dBc at worst (ss_cold). The model's
+SNDR is 65.7 dB at worst (ff_hot) against 60 dB, with 179 uV rms of hold
+noise, but its THD at tt lies 7.1 dB from the transistors' against the
+2 dB goal. Every local loop of the hold stage has at least 78 deg of phase
+margin. Power is 1.76 mW at tt. Items not met or not built are listed in
 `signoff/pending`, which CI prints.
 
 ## 5. Use
