@@ -585,7 +585,7 @@ would not catch. They come from the same run.
      - 
      - 4.78 mV
      - tt, sample 10
-     - core, from ``signoff sim ... cmfb`` before C10 and C11 were cut
+     - core
    * - trim_range_mismatch: 4 samples
      - at least 12 mV
      - 
