@@ -10,8 +10,14 @@ tau(v) = (Rsrc + Ron(v)) Cbottom.  The held sample is then
 
 where x is the lagged differential input and H is the hold stage's static
 transfer, found from the OTA input vid that holds each output:
-x = y + vid(y) / beta.  Every curve is the measured one, read between its
-points.  The distortion terms are added as waveforms.
+x = y + vid(y) / beta.  The sample is read before the hold has settled, so
+it also carries the residue r(y) that the hold stage leaves at the read
+instant:
+
+    read = y + r(y)
+
+Every curve is the measured one, read between its points.  The distortion
+terms are added as waveforms.
 """
 
 import dataclasses
@@ -56,6 +62,8 @@ class Parameters:
     injection_error_v: tuple
     trim_offset_v: float
     noise_v: float
+    settle_level_v: tuple
+    settle_error_v: tuple
     source_ohm: float = SOURCE_OHM
 
 
@@ -105,9 +113,19 @@ def hold(x, parameters):
     return numpy.interp(x, inputs, parameters.vout_v)
 
 
+def residue(y, parameters):
+    """What the hold stage has still to settle at the read instant, at output y."""
+    levels = parameters.settle_level_v
+    if numpy.any(numpy.diff(levels) <= 0):
+        raise ModelError("the settling levels do not rise")
+    y = _between(y, levels, "held output")
+    return numpy.interp(y, levels, parameters.settle_error_v)
+
+
 def held(x, parameters):
-    """Held differential output for the sampled differential input x, no noise."""
-    return hold(x + injection(x, parameters) + parameters.trim_offset_v, parameters)
+    """Held differential output at the read instant for the sampled input x, no noise."""
+    settled = hold(x + injection(x, parameters) + parameters.trim_offset_v, parameters)
+    return settled + residue(settled, parameters)
 
 
 # ----------------------------------------------------------------------------
@@ -157,7 +175,8 @@ def ideal(parameters):
         vid_v=tuple(0.0 for _ in parameters.vid_v),
         injection_error_v=tuple(0.0 for _ in parameters.injection_error_v),
         trim_offset_v=0.0,
-        noise_v=0.0)
+        noise_v=0.0,
+        settle_error_v=tuple(0.0 for _ in parameters.settle_error_v))
 
 
 def terms(parameters):
@@ -168,6 +187,7 @@ def terms(parameters):
                                       source_ohm=parameters.source_ohm),
         "hold": dataclasses.replace(base, vid_v=parameters.vid_v),
         "injection": dataclasses.replace(base, injection_error_v=parameters.injection_error_v),
+        "settling": dataclasses.replace(base, settle_error_v=parameters.settle_error_v),
     }
 
 
@@ -260,19 +280,20 @@ def _positive(value, name, path):
 def blocks(directory):
     """Every block-run file of the model bench, read and checked."""
     paths = {name: os.path.join(directory, f"{name}.txt")
-             for name in ("switch", "hold", "track", "sampling")}
+             for name in ("switch", "hold", "track", "sampling", "settling")}
     switch = read_block(paths["switch"], ("ron_level_v", "ron_ohm", "c_bottom_f", "cs_p_f", "cs_n_f"))
     hold_block = read_block(paths["hold"], ("vout_v", "vid_v", "c_top_p_f", "c_top_n_f",
                                             "cs_hold_p_f", "cs_hold_n_f", "c_ota_p_f",
                                             "c_ota_n_f", "hold_noise_v2"))
     track = read_block(paths["track"], ("sampled_noise_v2",))
     sampling = read_block(paths["sampling"], ("level_input_v", "level_held_v", "code", "code_held_v"))
-    return paths, switch, hold_block, track, sampling
+    settling = read_block(paths["settling"], ("settle_level_v", "settle_error_v"))
+    return paths, switch, hold_block, track, sampling, settling
 
 
 def parameters_from_blocks(directory, code=TRIM_CODE):
     """Model parameters from the block-run files in directory."""
-    paths, switch, hold_block, track, sampling = blocks(directory)
+    paths, switch, hold_block, track, sampling, settling = blocks(directory)
 
     levels, ohms = _table(switch, ("ron_level_v", "ron_ohm"), paths["switch"], 3)
     if min(ohms) <= 0:
@@ -302,9 +323,15 @@ def parameters_from_blocks(directory, code=TRIM_CODE):
     codes, offsets = _table(sampling, ("code", "code_held_v"), paths["sampling"], len(CODES))
     every = trim_offsets([int(round(value)) for value in codes], offsets)
 
+    settle_levels, settle_errors = _table(settling, ("settle_level_v", "settle_error_v"),
+                                          paths["settling"], 3)
+    if numpy.any(numpy.diff(settle_levels) <= 0):
+        raise ModelError(f"{paths['settling']}: settle_level_v does not rise")
+
     return Parameters(
         ron_level_v=levels, ron_ohm=ohms, c_bottom_f=c_bottom,
         vout_v=vout, vid_v=vid, beta=beta,
         injection_input_v=inputs, injection_error_v=tuple(error),
         trim_offset_v=float(every[code]),
-        noise_v=math.sqrt(sum(noise_v2)))
+        noise_v=math.sqrt(sum(noise_v2)),
+        settle_level_v=settle_levels, settle_error_v=settle_errors)

@@ -70,6 +70,28 @@ xptop_p xdut.p1e         xdut.top_p xdut.vcmx probe w=4
 xptop_n xdut.p1e         xdut.top_n xdut.vcmx probe w=4
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* ngspice has no maximum step that changes with time, so vwin and vfine let
+* sines onto a 1 pF capacitor that nothing else sees, and the trapezoidal
+* error of that charge sets the step. It is held near 20 ps from 1 ns
+* before to 8 ns after each edge of the first two cycles, and near 6 ps over
+* the same windows of the two measured edges. Elsewhere the maximum step is
+* 2 ns. A 0.1 ns step on the first edges moved the ff_hot windows by 3 ps.
+.param fpace = 6e9
+.param ffine = 20e9
+vwin   window 0 pulse(0 1 {tclk/2-1n} 0.5n 0.5n 8n {tclk/2} {2*cycles-2})
+vfine  fine   0 pulse(0 1 {(cycles-0.5)*tclk-1n} 0.5n 0.5n 8n {tclk/2} 2)
+bpace  pace   0 v = v(window)*sin(6.2831853*fpace*time)
++                 + v(fine)*sin(6.2831853*ffine*time)
+cpace  pace   0 1p
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+.options klu
+
+* ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
 * The CMFB capacitors hold the common mode as charge, which an operating
@@ -97,9 +119,9 @@ op
 let start = v(xdut.cmref)
 alterparam cmfb_start = $&start
 reset
-let stop = (cycles + 0.2) * tclk
+let stop = cycles*tclk + 10n
 set tstop = "$&stop"
-tran 10p $tstop 0 10p
+tran 10p $tstop 0 2n
 
 * probe currents, positive while conducting
 let sin_p = i(v.xpsin_p.vtwin) - i(v.xpsin_p.vdrain)

@@ -67,6 +67,15 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ic v(xdut.cmfb) = {cmfb_start} v(outp) = {out_start} v(outn) = {out_start}
 
 * ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* The common mode is read to a few microvolts. At the default tolerances it
+* moves by 0.4 mV between a fixed 0.1 ns step and steps of up to 2 ns. At
+* these values the two agree within 15 uV, and halving the values again
+* moves it by 2 uV.
+.options klu reltol=5e-5 abstol=5e-13 vntol=5e-7 chgtol=5e-15
+
+* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
 .save v(xdut.cmref) v(xdut.cmfb) v(outp) v(outn) v(vcm)
@@ -83,7 +92,7 @@ reset
 
 * Sinks' gate voltage at the end of the first hold
 set tfirst = "$&tclk"
-tran 0.1n $tfirst
+tran 0.1n $tfirst 0 2n
 let tread = tclk - 2n
 meas tran gate find v(xdut.cmfb) at=$&tread
 meas tran reference find v(xdut.cmref) at=$&tread
@@ -97,7 +106,7 @@ reset
 * Steps from the settled state
 let stop = cycles * tclk
 set tstop = "$&stop"
-tran 0.1n $tstop
+tran 0.1n $tstop 0 2n
 let common = (v(outp) + v(outn)) / 2 - v(vcm)
 let worst = 0
 let cycle = 1

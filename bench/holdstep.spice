@@ -59,6 +59,28 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* ngspice has no maximum step that changes with time, so vwin and vfine let
+* sines onto a 1 pF capacitor that nothing else sees, and the trapezoidal
+* error of that charge sets the step. It is held near 0.1 ns from 1 ns
+* before to 8 ns after each clock edge of the lead-in, and near 30 ps from
+* 1 ns before the last hold to the end. Elsewhere the maximum step is 2 ns.
+* A 50 ps step in the last hold leaves the full-scale peaks 0.14 mV off.
+.param fpace = 1.35e9
+.param ffine = 4e9
+vwin   window 0 pulse(0 1 {tclk/2-1n} 0.5n 0.5n 8n {tclk/2} {2*cycles-2})
+vfine  fine   0 pwl(0 0  {(cycles-0.5)*tclk-1.5n} 0  {(cycles-0.5)*tclk-1n} 1)
+bpace  pace   0 v = v(window)*sin(6.2831853*fpace*time)
++                 + v(fine)*sin(6.2831853*ffine*time)
+cpace  pace   0 1p
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+.options klu
+
+* ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
 * The CMFB capacitors hold the common mode as charge, which an operating
@@ -90,14 +112,18 @@ let stop = cycles*tclk + 5n
 set tstop = "$&stop"
 
 * Small step, both signs
+* The runs have time points of their own, so each is put on one 50 ps grid
+* before they are subtracted.
 alterparam level = $&small
 reset
-tran 0.05n $tstop
+tran 0.05n $tstop 0 2n
+linearize
 set rising = $curplot
 let negative = -small
 alterparam level = $&negative
 reset
-tran 0.05n $tstop
+tran 0.05n $tstop 0 2n
+linearize
 set falling = $curplot
 
 let last = cycles
@@ -167,7 +193,8 @@ print boost_ring_mv boostref_ring_mv
 alterparam level = $&small
 alterparam trimend = 0
 reset
-tran 0.05n $tstop
+tran 0.05n $tstop 0 2n
+linearize
 let last = cycles
 meas tran hold_start when v(xdut.p2)=supply/2 rise=$&last
 meas tran hold_end   when v(xdut.p2)=supply/2 fall=$&last
@@ -196,7 +223,7 @@ foreach sign 1 -1
   let swing = $sign*fs
   alterparam level = $&swing
   reset
-  tran 0.05n $tstop
+  tran 0.05n $tstop 0 2n
   let last = cycles
   meas tran fs_start when v(xdut.p2)=supply/2 rise=$&last
   meas tran fs_end   when v(xdut.p2)=supply/2 fall=$&last

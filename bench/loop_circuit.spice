@@ -17,12 +17,40 @@
 .csparam common = {vcm}
 .csparam input  = {vicm}
 
-* Boosted gate guesses, zero until the transient sets them
-.param guess_gsfap = 0
-.param guess_gsfan = 0
-.param guess_gsho  = 0
-.param guess_gsinp = 0
-.param guess_gsinn = 0
+* Operating-point guesses, zero until the transient sets them
+.param guess_gsfap  = 0
+.param guess_gsfan  = 0
+.param guess_gsho   = 0
+.param guess_gsinp  = 0
+.param guess_gsinn  = 0
+.param guess_outp   = 0
+.param guess_outn   = 0
+.param guess_drivep = 0
+.param guess_driven = 0
+.param guess_top_p  = 0
+.param guess_top_n  = 0
+.param guess_bot_p  = 0
+.param guess_bot_n  = 0
+.param guess_cmfb   = 0
+.param guess_cmref  = 0
+.param guess_ibias  = 0
+.param guess_vcmx   = 0
+.param guess_p1     = 0
+.param guess_p1b    = 0
+.param guess_p1e    = 0
+.param guess_p2     = 0
+.param guess_p2b    = 0
+.param guess_boostp = 0
+.param guess_boostn = 0
+.param guess_pcasp  = 0
+.param guess_pcasn  = 0
+.param guess_n1_mid = 0
+.param guess_n2_mid = 0
+.param guess_bsinp  = 0
+.param guess_bsinn  = 0
+.param guess_bsfap  = 0
+.param guess_bsfan  = 0
+.param guess_bsho   = 0
 
 * ----------------------------------------------------------------------------
 * Force
@@ -119,13 +147,30 @@ vh_brp hn_brp vcmx dc 0
 rh_brn xdac.bridge_n hn_brn {rhold}
 vh_brn hn_brn vcmx dc 0
 
-* Boosted gates
+* Operating-point guesses
 * An operating point started from zero misses the boosted gates at cold
 * slow corners, and the transient op that ngspice falls back to starts the
 * clock in track. Every operating point therefore starts from the gate
-* voltages that the transient holds.
+* voltages that the transient holds. Started cold, an operating point also
+* takes 1000 to 4000 Newton steps of gmin stepping, and every ac run finds
+* its own. Started from a solution at the nodes below it takes 15 to 50.
+* Newton still fails at mid-swing without the OTA's booster and cascode
+* outputs, at ff_cold without the clock generator's stack nodes, which only
+* leakage holds there, and at the swing ends without the boost capacitors'
+* bottom plates.
 .nodeset v(xsfa_p.gate)={guess_gsfap} v(xsfa_n.gate)={guess_gsfan}
 + v(xsho.gate)={guess_gsho} v(xsin_p.gate)={guess_gsinp} v(xsin_n.gate)={guess_gsinn}
+.nodeset v(outp)={guess_outp} v(outn)={guess_outn}
++ v(drivep)={guess_drivep} v(driven)={guess_driven}
++ v(top_p)={guess_top_p} v(top_n)={guess_top_n}
++ v(bot_p)={guess_bot_p} v(bot_n)={guess_bot_n}
++ v(cmfb)={guess_cmfb} v(cmref)={guess_cmref} v(ibias)={guess_ibias} v(vcmx)={guess_vcmx}
++ v(p1)={guess_p1} v(p1b)={guess_p1b} v(p1e)={guess_p1e} v(p2)={guess_p2} v(p2b)={guess_p2b}
++ v(xota.boostp)={guess_boostp} v(xota.boostn)={guess_boostn}
++ v(xota.pcasp)={guess_pcasp} v(xota.pcasn)={guess_pcasn}
++ v(xclk.n1_mid)={guess_n1_mid} v(xclk.n2_mid)={guess_n2_mid}
++ v(xsin_p.bottom)={guess_bsinp} v(xsin_n.bottom)={guess_bsinn}
++ v(xsfa_p.bottom)={guess_bsfap} v(xsfa_n.bottom)={guess_bsfan} v(xsho.bottom)={guess_bsho}
 
 * ----------------------------------------------------------------------------
 * Loop probes
@@ -139,8 +184,9 @@ iproben 0 driven dc 0 ac 0
 * Save
 * ----------------------------------------------------------------------------
 .save v(p1) v(p2) v(drivep) i(vprobep) v(outp) v(outn) v(top_p) v(top_n)
-+ v(bot_p) v(bot_n) v(cmfb) v(cmref) v(vcmx)
++ v(driven) v(bot_p) v(bot_n) v(cmfb) v(cmref) v(ibias) v(vcmx) v(p1b) v(p1e) v(p2b)
 + v(xsin_p.top) v(xsin_p.bottom) v(xsin_n.top) v(xsin_n.bottom)
 + v(xsfa_p.top) v(xsfa_p.bottom) v(xsfa_n.top) v(xsfa_n.bottom)
 + v(xsho.top) v(xsho.bottom) v(xdac.bridge_p) v(xdac.bridge_n)
 + v(xsin_p.gate) v(xsin_n.gate) v(xsfa_p.gate) v(xsfa_n.gate) v(xsho.gate)
++ v(xota.boostp) v(xota.boostn) v(xota.pcasp) v(xota.pcasn) v(xclk.n1_mid) v(xclk.n2_mid)

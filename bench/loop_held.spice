@@ -10,8 +10,8 @@
 set names  = ( sinp sinn sfap sfan sho csp csn ccp ccn brp brn )
 set plus   = ( xsin_p.top xsin_n.top xsfa_p.top xsfa_n.top xsho.top top_p top_n cmfb cmfb xdac.bridge_p xdac.bridge_n )
 set minus  = ( xsin_p.bottom xsin_n.bottom xsfa_p.bottom xsfa_n.bottom xsho.bottom bot_p bot_n outp outn vcmx vcmx )
-set labels = ( outp outn top_p top_n cmfb gsfap gsfan gsho gsinp gsinn )
-set nodes  = ( outp outn top_p top_n cmfb xsfa_p.gate xsfa_n.gate xsho.gate xsin_p.gate xsin_n.gate )
+set labels = ( outp outn top_p top_n cmfb gsfap gsfan gsho gsinp gsinn drivep driven bot_p bot_n cmref ibias vcmx p1 p1b p1e p2 p2b boostp boostn pcasp pcasn n1_mid n2_mid bsinp bsinn bsfap bsfan bsho )
+set nodes  = ( outp outn top_p top_n cmfb xsfa_p.gate xsfa_n.gate xsho.gate xsin_p.gate xsin_n.gate drivep driven bot_p bot_n cmref ibias vcmx p1 p1b p1e p2 p2b xota.boostp xota.boostn xota.pcasp xota.pcasn xclk.n1_mid xclk.n2_mid xsin_p.bottom xsin_n.bottom xsfa_p.bottom xsfa_n.bottom xsho.bottom )
 set points = ( mid high low track )
 setplot new
 set store = $curplot
@@ -27,9 +27,15 @@ alter @vh_ccp[dc] = ccguess
 alter @vh_ccn[dc] = ccguess
 
 * Settled transient
+* Steps of up to 2 ns at reltol 1e-4 hold every read voltage within 0.2 mV
+* of a fixed 0.1 ns step at that tolerance, in a third of the time. The
+* default reltol alone moves the outputs by up to 2 mV and the boost
+* capacitors by up to 9 mV. The tolerance holds for the transient only,
+* because the reset of the first point restores the deck's own.
 let stop = cycles*tclk + 10n
 set tstop = "$&stop"
-tran 0.1n $tstop
+option reltol=1e-4
+tran 0.1n $tstop 0 2n
 set tranplot = $curplot
 let last = cycles
 let before = cycles - 1
@@ -60,7 +66,7 @@ foreach phase 1 2
     setplot $tranplot
   end
   let i = 0
-  while i < 10
+  while i < $#labels
     let i = i + 1
     set k = "$&i"
     set name = $labels[$k]

@@ -2,8 +2,9 @@
 * loop_point.spice   Held state at one operating point
 * ============================================================================
 * Included inside a foreach over point, after loop_held.spice. It leaves the
-* point's name in label, its operating point in opplot and every failed
-* check counted in missed.
+* point's name in label, its operating point in opplot, the circuit reset to
+* start every later analysis from that point, and every failed check
+* counted in missed.
 set label = $points[$point]
 setplot $store
 if $point = 4
@@ -38,38 +39,64 @@ let src_csn = src_csn - shift_n
 let src_ccp = src_ccp - shift_p
 let src_ccn = src_ccn - shift_n
 
-* Gate guesses for this point
-* The reset that applies them also drops every alter, so the clock level
-* is set after it and the held sources are set in each round below.
-let guess = {$prefix}_gsfap + shift_p
-alterparam guess_gsfap = $&guess
-let guess = {$prefix}_gsfan + shift_n
-alterparam guess_gsfan = $&guess
-foreach name gsho gsinp gsinn
-  let guess = {$prefix}_$name
-  alterparam guess_$name = $&guess
+* Guesses for this point, from the transient
+let i = 0
+while i < $#labels
+  let i = i + 1
+  set k = "$&i"
+  set name = $labels[$k]
+  let guess_$name = {$prefix}_$name
 end
-reset
-if $point = 4
-  alter @vclk[dc] = $&supply
-end
+let guess_outp   = guess_outp + shift_p
+let guess_drivep = guess_drivep + shift_p
+let guess_bot_p  = guess_bot_p + shift_p
+let guess_gsfap  = guess_gsfap + shift_p
+let guess_bsfap  = guess_bsfap + shift_p
+let guess_outn   = guess_outn + shift_n
+let guess_driven = guess_driven + shift_n
+let guess_bot_n  = guess_bot_n + shift_n
+let guess_gsfan  = guess_gsfan + shift_n
+let guess_bsfan  = guess_bsfan + shift_n
 
 * Held state, corrected for leakage through the paths
+* Each round starts from the guesses, which the round before sets from its
+* own solution. The reset that applies them also drops every alter, so the
+* clock level and the held sources are set after it.
 let round = 0
 let error = 1
 while round < 12
   let round = round + 1
   setplot $store
   let i = 0
+  while i < $#labels
+    let i = i + 1
+    set k = "$&i"
+    set name = $labels[$k]
+    let guess = guess_$name
+    alterparam guess_$name = $&guess
+  end
+  reset
+  if $point = 4
+    alter @vclk[dc] = $&supply
+  end
+  let i = 0
   while i < 11
     let i = i + 1
     set k = "$&i"
     set name = $names[$k]
-    alter @vh_$name[dc] = src_$name
+    let held_$name = src_$name
+    alter @vh_$name[dc] = held_$name
   end
   op
   set opplot = $curplot
   setplot $store
+  let i = 0
+  while i < $#labels
+    let i = i + 1
+    set k = "$&i"
+    set name = $labels[$k]
+    let guess_$name = {$opplot}.v($nodes[$k])
+  end
 
   * boost capacitors and bridges, by secant steps because a leaking
   * node moves far less than its source
@@ -127,6 +154,43 @@ while round < 12
     break
   end
 end
+
+* Start of the analyses that follow
+* Every ac or noise run finds its own operating point, so the circuit is
+* reset once more onto the last round's solution, which is then found again
+* and checked.
+let i = 0
+while i < $#labels
+  let i = i + 1
+  set k = "$&i"
+  set name = $labels[$k]
+  let guess = guess_$name
+  alterparam guess_$name = $&guess
+end
+reset
+if $point = 4
+  alter @vclk[dc] = $&supply
+end
+let i = 0
+while i < 11
+  let i = i + 1
+  set k = "$&i"
+  set name = $names[$k]
+  alter @vh_$name[dc] = held_$name
+end
+op
+set checkplot = $curplot
+setplot $store
+let drift = 0
+let i = 0
+while i < $#labels
+  let i = i + 1
+  set k = "$&i"
+  let moved = abs({$checkplot}.v($nodes[$k]) - {$opplot}.v($nodes[$k]))
+  let drift = (drift + moved + abs(drift - moved))/2
+end
+destroy $checkplot
+
 let op_error_{$label}_mv = 1e3*error
 let gate_error_{$label}_mv = 1e3*gate_miss
 let outp_{$label}_v = {$opplot}.v(outp)
@@ -152,4 +216,9 @@ if gate_miss > 1e-3
   let missed = missed + 1
   let shown = 1e3*gate_miss
   echo Error: $label boosted gates miss the transient by $&shown mV
+end
+if drift > 1e-4
+  let missed = missed + 1
+  let shown = 1e3*drift
+  echo Error: $label operating point moves by $&shown mV when found again
 end

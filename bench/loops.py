@@ -55,9 +55,27 @@ DECK = """* AZOT loops bench, local loops with the hold loop closed
 {saves}
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* Every corner of vpace is a breakpoint. One is placed every 0.2 ns over the
+* first 70 ns of the last track phase, so that the vcmx step is read on a
+* fine grid while the rest of the transient takes steps of up to 2 ns.
+vpace pace 0 pwl(0 0 1 0)
+
+* ----------------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------------
 .control
+set pace = ( 0 0 )
+let t = (cycles - 1)*tclk - 0.5n
+let tend = (cycles - 1)*tclk + 70n
+while t < tend
+  set pace = ( $pace $&t 0 )
+  let t = t + 0.2n
+end
+let tend = (cycles + 1)*tclk
+alter @vpace[pwl] = [ $pace $&tend 0 ]
+
 .include {root}/bench/loop_held.spice
 
 * vcmx over the settled transient

@@ -20,6 +20,7 @@ FIRST_CODE_CYCLE  = 11
 RAMP_S            = 1e-3
 TRANSFER_GRID_V   = numpy.linspace(-0.7, 0.7, 57)
 DEFAULT_SEED      = 1
+SETTLING_LEVELS   = 15
 
 # Hold block on the loop benches' circuit, with current probes placed in the
 # nets that it gives the sampling capacitors and the OTA inputs
@@ -240,6 +241,17 @@ def sampling_block(workdir, corner, c_ota, fclk):
         "code_held_v": [at(held, cycle, 0.95) for cycle in codes]})
 
 
+def settling_block(workdir, corner):
+    figures = simulate("settling", workdir, references=False)
+    numbers = range(1, SETTLING_LEVELS + 1)
+    levels = need(figures, [f"settle_level_v_{k}" for k in numbers], "settling")
+    errors = need(figures, [f"settle_error_v_{k}" for k in numbers], "settling")
+    if max(abs(error) for error in errors) > 1e-3:
+        raise BenchError("a hold of the settling block was not read, see settling.log")
+    write_block(os.path.join(workdir, "settling.txt"), f"hold-stage settling at {corner}", {
+        "settle_level_v": levels, "settle_error_v": errors})
+
+
 # ----------------------------------------------------------------------------
 # Block figures
 # ----------------------------------------------------------------------------
@@ -328,6 +340,7 @@ def report(parameters, hold_values, loop_figures, sampled_v2, corner, temp_c, vi
                                   loop_figures["loop_gain"], parameters.beta)
     print(f"gain_agreement_db = {agreement:.2f}")
     print(f"injection_uv = {numpy.max(numpy.abs(model.injection(swing, parameters))) * 1e6:.2f}")
+    print(f"settle_residue_uv = {numpy.max(numpy.abs(parameters.settle_error_v)) * 1e6:.2f}")
     print(f"offset_mv = {float(model.held(0.0, parameters)) * 1e3:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"trim_inl_steps = {inl:.4f}")
@@ -362,8 +375,8 @@ def main():
         seed = int(seed_text) if seed_text else DEFAULT_SEED
     except ValueError as error:
         fail(f"a corner setting is not a number: {error}")
-    for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt", "noise_devices.txt",
-                 "transfer.txt"):
+    for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt", "settling.txt",
+                 "noise_devices.txt", "transfer.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
 
@@ -375,6 +388,7 @@ def main():
         hold_values, loop_figures = hold_block(workdir, corner)
         sampling_block(workdir, corner, (hold_values["c_ota_p_f"] + hold_values["c_ota_n_f"]) / 2,
                        fclk)
+        settling_block(workdir, corner)
 
         # model
         parameters = model.parameters_from_blocks(workdir)

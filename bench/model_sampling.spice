@@ -13,8 +13,9 @@
 
 * At the default reltol the held levels scatter by about 10 uV at ff_cold,
 * which reads as distortion near -103 dBc. The tighter tolerance leaves a
-* smooth curve for about 25 % more run time.
-.options reltol=1e-5
+* smooth curve for about 25 % more run time. KLU gives the same levels
+* within 0.01 uV at tt.
+.options reltol=1e-5 klu
 
 * ----------------------------------------------------------------------------
 * Force

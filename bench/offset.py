@@ -8,6 +8,10 @@ One mismatch sample is run twice with the same seed.  The first run, at
 27 C and 1.8 V, holds a zero input at code 4 and then at code 27; the trim
 procedure turns the two offsets into a code.  The second run, at the
 point under test, holds a zero input at that code.
+
+Every read is taken from the second hold on.  At -40 C and 1.62 V the first
+hold is still 0.7 mV off, and the second lies within 2 uV of the third.  A
+new code is settled in the hold of the cycle that it arrives in.
 """
 
 import math
@@ -18,27 +22,36 @@ import sys
 sys.path.insert(0, os.getcwd())
 from azot import ngspice, trim  # noqa: E402
 
-# A 0.3 ns maximum step moves the offsets by about 1 uV against 0.1 ns, in
-# 40 % less time.
 CONTROL = """
 .control
 op
 let start = v(xdut.cmref)
 alterparam cmfb_start = $&start
 reset
-let stop = {cycles}*tclk
+
+* sampling-edge breakpoints
+set pace = ( 0 0 )
+let t = tclk/2 - 0.5n
+let tend = tclk/2 + 8n
+while t < tend
+  set pace = ( $pace $&t 0 )
+  let t = t + 0.5n
+end
+alter @vpace[pwl] = [ $pace $&tclk 0 ]
+
+let stop = {last}.96*tclk
 set tstop = "$&stop"
-tran 0.1n $tstop 0 0.3n
+tran 0.1n $tstop 0 2n
 let differential = v(outp) - v(outn)
-let tfirst = 1.95*tclk
-let tsecond = {second_cycle}.95*tclk
-meas tran first_v find differential at=$&tfirst
-meas tran second_v find differential at=$&tsecond
-let offset_first_mv = first_v * 1e3
-let offset_second_mv = second_v * 1e3
-print offset_first_mv offset_second_mv
-.endc
+{reads}.endc
 .end
+"""
+
+READ = """
+let tread = {cycle}.95*tclk
+meas tran held{cycle} find differential at=$&tread
+let offset{cycle}_mv = held{cycle} * 1e3
+print offset{cycle}_mv
 """
 
 
@@ -61,7 +74,8 @@ def header_at(header, temp, vdd):
     return text
 
 
-def simulate(name, header, netlist, first, second, cycles, second_cycle):
+def simulate(name, header, netlist, first, second, cycles):
+    """Offsets in mV read 90 % into the hold of each of cycles."""
     workdir = os.environ["SIGNOFF_DIR"]
     root = os.getcwd()
     header_path = os.path.join(workdir, f"{name}.header.spice")
@@ -75,13 +89,14 @@ def simulate(name, header, netlist, first, second, cycles, second_cycle):
         stream.write(f".include {root}/bench/references.spice\n")
         stream.write(f".include {root}/bench/offset_circuit.spice\n")
         stream.write(f".param {bits(first, 'first')}\n.param {bits(second, 'second')}\n")
-        stream.write(CONTROL.format(cycles=cycles, second_cycle=second_cycle))
+        reads = "".join(READ.format(cycle=cycle) for cycle in cycles)
+        stream.write(CONTROL.format(last=max(cycles), reads=reads))
 
     try:
         figures = ngspice.figures(ngspice.run(deck, workdir, name))
     except ngspice.SimulationError as error:
         fail(str(error))
-    values = [figures.get("offset_first_mv"), figures.get("offset_second_mv")]
+    values = [figures.get(f"offset{cycle}_mv") for cycle in cycles]
     if any(value is None or not math.isfinite(value) for value in values):
         fail(f"the {name} run printed no offsets, see {name}.log")
     return values
@@ -97,18 +112,18 @@ def main():
 
     # trim search at 27 C and 1.8 V
     low, high = simulate("search", header_at(header, 27, 1.8), netlist,
-                         trim.CODE_LOW, trim.CODE_HIGH, cycles=4, second_cycle=3)
+                         trim.CODE_LOW, trim.CODE_HIGH, cycles=(1, 2))
     try:
         code = trim.trim_code(low, high)
     except trim.TrimError as error:
         fail(f"trim refused the part: {error}")
 
     # the found code at the point
-    first, second = simulate("point", header, netlist, code, code, cycles=3, second_cycle=2)
+    trimmed, = simulate("point", header, netlist, code, code, cycles=(1,))
     print(f"offset_code4_mv = {low:.4f}")
     print(f"offset_code27_mv = {high:.4f}")
     print(f"trim_code = {code}")
-    print(f"trimmed_mv = {second:.4f}")
+    print(f"trimmed_mv = {trimmed:.4f}")
 
 
 if __name__ == "__main__":

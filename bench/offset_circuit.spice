@@ -44,4 +44,25 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .param cmfb_start = 0.7
 .ic v(xdut.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
 
+* ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* The control block gives vpace a corner every 0.5 ns from 0.5 ns before
+* the sampling edge to 8 ns after it, and the source repeats every cycle.
+* Each corner is a breakpoint, so the sampling edge is taken in short steps
+* while the rest of the cycle takes steps of up to 2 ns.
+vpace pace 0 pwl(0 0 {tclk} 0) r=0
+rpace pace 0 1k
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* The plain Newton start of each operating point fails on the core and
+* leaves gmin stepping a poor start. Skipping it reaches the same point in
+* half the iterations or fewer.
+.options noopiter
+
+* ----------------------------------------------------------------------------
+* Save
+* ----------------------------------------------------------------------------
 .save v(xdut.cmref) v(outp) v(outn)

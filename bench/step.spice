@@ -15,7 +15,7 @@
 .param tclk   = {1/fclk}
 .param fs     = 0.6
 .param shift  = 0
-.param tlong  = 1u
+.param tlong  = 300n
 .csparam tclk  = {tclk}
 .csparam tlong = {tlong}
 
@@ -54,6 +54,25 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* ngspice has no maximum step that changes with time, so vwin lets a
+* 1.35 GHz sine onto a 1 pF capacitor that nothing else sees, and the
+* trapezoidal error of that charge holds the step near 0.1 ns from 1 ns
+* before to 8 ns after each clock edge. Elsewhere the maximum step is 2 ns.
+.param fpace = 1.35e9
+vwin  window 0 pulse(0 1 {tclk/2-1n} 0.5n 0.5n 8n {tclk/2} 5)
+bpace pace   0 v = v(window)*sin(6.2831853*fpace*time)
+cpace pace   0 1p
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* KLU takes a fifth off the run time. The held values move by 10 uV, as
+* they do when the step is halved, and the settling error by under 1 uV.
+.options klu
+
+* ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
 * The CMFB capacitors hold the common mode as charge, which an operating
@@ -71,7 +90,10 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * Control
 * ----------------------------------------------------------------------------
 * The held value at 90 % of a normal hold is compared with the value at the
-* end of the stretched hold, at vicm, vicm - 0.1 V and vicm + 0.1 V.
+* end of the stretched hold, at vicm, vicm - 0.1 V and vicm + 0.1 V. From
+* 200 ns into the stretched hold the output stays within 0.1 uV of its
+* final value at every corner but ff_hot, where leakage makes it droop by
+* 4 uV/us, so 300 ns is long enough.
 .control
 op
 let start = v(xdut.cmref)
@@ -84,7 +106,7 @@ set first = 1
 foreach offset 0 -0.1 0.1
   alterparam shift = $offset
   reset
-  tran 0.1n $tstop
+  tran 0.1n $tstop 0 2n
   let differential = v(outp) - v(outn)
   let tread = 2.5*tclk + 0.45*tclk
   let tfinal = 2.5*tclk + tlong - 5n

@@ -58,6 +58,28 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* ngspice has no maximum step that changes with time, so sines on a 1 pF
+* capacitor that nothing else sees set the step by their trapezoidal error.
+* It is held near 0.1 ns from 1 ns before to 8 ns after each clock edge
+* ahead of the record, and near 5 ps over the same windows of the edges
+* that are kept and of the input flip. Elsewhere the maximum step is 2 ns.
+.param fpace = 1.35e9
+.param ffine = 27e9
+vwin   window 0 pulse(0 1 {{tclk/2-1n}} 0.5n 0.5n 8n {{tclk/2}} 3)
+vfine  fine   0 pulse(0 1 {{2*tclk-1n}} 0.5n 0.5n 8n {{tclk/2}} 5)
+vflip  flip   0 pulse(0 1 {{2.75*tclk-1n}} 0.5n 0.5n 8n {{tclk}} 1)
+bpace  pace   0 v = v(window)*sin(6.2831853*fpace*time)
++                 + (v(fine) + v(flip))*sin(6.2831853*ffine*time)
+cpace  pace   0 1p
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+.options klu
+
+* ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
 .param cmfb_start = 0.7
@@ -73,7 +95,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * Control
 * ----------------------------------------------------------------------------
 * Two cycles charge every boost capacitor. The next two, with both clock
-* edges and both input signs, are kept at a 5 ps step.
+* edges and both input signs, are kept.
 .control
 op
 let start = v(xdut.cmref)
@@ -83,7 +105,7 @@ let tstop = 4.05 * tclk
 let tstart = 1.9 * tclk
 set tstop = "$&tstop"
 set tstart = "$&tstart"
-tran 5p $tstop $tstart 5p
+tran 5p $tstop $tstart 2n
 write {raw}
 .endc
 .end

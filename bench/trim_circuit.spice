@@ -27,13 +27,15 @@ rinn  inn_src inn 100
 
 * The pins step once a cycle, 10 ns into track, through codes 0 0 1 2 4 8 16
 * 31, so that every bit is seen alone. The deck sets the cycle of the first
-* read, first, by when its DUT takes a code.
+* read, first, and the cycles its DUT takes to bring a code from the pins
+* to the DAC, latency. The pins first step in cycle first_step.
+.param first_step = {first + 1 - latency}
 vrst rst_n 0 pwl(0 0 10n 0 11n {vdd})
-vt0 trim0 0 pwl(0 0  {3*tclk+10n} 0  {3*tclk+12n} {vdd}  {4*tclk+10n} {vdd}  {4*tclk+12n} 0  {8*tclk+10n} 0  {8*tclk+12n} {vdd})
-vt1 trim1 0 pwl(0 0  {4*tclk+10n} 0  {4*tclk+12n} {vdd}  {5*tclk+10n} {vdd}  {5*tclk+12n} 0  {8*tclk+10n} 0  {8*tclk+12n} {vdd})
-vt2 trim2 0 pwl(0 0  {5*tclk+10n} 0  {5*tclk+12n} {vdd}  {6*tclk+10n} {vdd}  {6*tclk+12n} 0  {8*tclk+10n} 0  {8*tclk+12n} {vdd})
-vt3 trim3 0 pwl(0 0  {6*tclk+10n} 0  {6*tclk+12n} {vdd}  {7*tclk+10n} {vdd}  {7*tclk+12n} 0  {8*tclk+10n} 0  {8*tclk+12n} {vdd})
-vt4 trim4 0 pwl(0 0  {7*tclk+10n} 0  {7*tclk+12n} {vdd})
+vt0 trim0 0 pwl(0 0  {first_step*tclk+10n} 0  {first_step*tclk+12n} {vdd}  {(first_step+1)*tclk+10n} {vdd}  {(first_step+1)*tclk+12n} 0  {(first_step+5)*tclk+10n} 0  {(first_step+5)*tclk+12n} {vdd})
+vt1 trim1 0 pwl(0 0  {(first_step+1)*tclk+10n} 0  {(first_step+1)*tclk+12n} {vdd}  {(first_step+2)*tclk+10n} {vdd}  {(first_step+2)*tclk+12n} 0  {(first_step+5)*tclk+10n} 0  {(first_step+5)*tclk+12n} {vdd})
+vt2 trim2 0 pwl(0 0  {(first_step+2)*tclk+10n} 0  {(first_step+2)*tclk+12n} {vdd}  {(first_step+3)*tclk+10n} {vdd}  {(first_step+3)*tclk+12n} 0  {(first_step+5)*tclk+10n} 0  {(first_step+5)*tclk+12n} {vdd})
+vt3 trim3 0 pwl(0 0  {(first_step+3)*tclk+10n} 0  {(first_step+3)*tclk+12n} {vdd}  {(first_step+4)*tclk+10n} {vdd}  {(first_step+4)*tclk+12n} 0  {(first_step+5)*tclk+10n} 0  {(first_step+5)*tclk+12n} {vdd})
+vt4 trim4 0 pwl(0 0  {(first_step+4)*tclk+10n} 0  {(first_step+4)*tclk+12n} {vdd})
 
 * ----------------------------------------------------------------------------
 * Load
@@ -52,6 +54,24 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ic v(xdut.xcore.cmfb) = {cmfb_start} v(outp) = {vcm} v(outn) = {vcm}
 
 * ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* The control block gives vpace a corner every 0.5 ns from 0.5 ns before
+* the sampling edge to 8 ns after it, and the source repeats every cycle.
+* Each corner is a breakpoint, so the sampling edge is taken in short steps
+* while the rest of the cycle takes steps of up to 2 ns.
+vpace pace 0 pwl(0 0 {tclk} 0) r=0
+rpace pace 0 1k
+
+* ----------------------------------------------------------------------------
+* Simulator options
+* ----------------------------------------------------------------------------
+* The plain Newton start of each operating point fails on the core and
+* leaves gmin stepping a poor start. Skipping it reaches the same point in
+* half the iterations or fewer. The macro takes as long either way.
+.options noopiter
+
+* ----------------------------------------------------------------------------
 * Save
 * ----------------------------------------------------------------------------
 .save v(xdut.xcore.cmref) v(outp) v(outn)
@@ -62,15 +82,25 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * Offsets are read 90 % into the hold of the seven cycles with codes 0 to 31.
 * bit_error_steps is the largest distance of codes 1 to 16 from the line
 * through codes 0 and 31, in steps; a dead or swapped bit gives 1 or more.
-* The maximum step is 0.25 ns, as in the function bench.
 .control
 op
 let start = v(xdut.xcore.cmref)
 alterparam cmfb_start = $&start
 reset
-let stop = (first + 7)*tclk
+
+* sampling-edge breakpoints
+set pace = ( 0 0 )
+let t = tclk/2 - 0.5n
+let tend = tclk/2 + 8n
+while t < tend
+  set pace = ( $pace $&t 0 )
+  let t = t + 0.5n
+end
+alter @vpace[pwl] = [ $pace $&tclk 0 ]
+
+let stop = (first + 6.96)*tclk
 set tstop = "$&stop"
-tran 0.1n $tstop 0 0.25n
+tran 0.1n $tstop 0 2n
 let differential = v(outp) - v(outn)
 let codes = vector(7)
 let codes[0] = 0

@@ -19,7 +19,10 @@ xcore inp inn outp outn vcm vrefp vrefn clk p1 trim0 trim1 trim2 trim3 trim4
 +     vdd vss azot_core
 .ends azot_trimcore
 
-.param first = 2
+* Code 0 is read in the second hold. At -40 C and 1.62 V the first is still
+* 0.7 mV off, and the second lies within 2 uV of the third.
+.param first   = 1
+.param latency = 0
 xdut inp inn outp outn vcm vrefp vrefn clk trim0 trim1 trim2 trim3 trim4
 +    rst_n ready vdd 0 azot_trimcore
 

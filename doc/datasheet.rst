@@ -662,8 +662,12 @@ corners.
 The model holds each sample as the input at the sampling instant, lagged by
 the bootstrapped switch's on-resistance and the 100 ohm source driving the
 bottom plate, through the hold stage's static transfer, plus the signal
-dependent injection, the offset and trim, and noise. Its parameters come
-from block runs of the same netlists at each corner (``bench/model.py``).
+dependent injection, the offset and trim, and noise. The sample is read
+90 % into the hold, before the hold stage has fully settled, so the
+residue that the core leaves at that instant is added at the output. Its
+parameters come from block runs of the same netlists at each corner
+(``bench/model.py``). The settling block holds the core at fifteen levels
+and reads each hold at the read instant and 200 ns later.
 The hold block is the loop bench's network, with the real CMFB in its hold
 state and the real off switches. The noise is an estimate from ``.noise``,
 because ngspice has no periodic noise analysis. The table gives the block
@@ -771,8 +775,9 @@ tt.
 ------------
 
 The step bench holds -FS for two samples and then samples +FS into a hold
-stretched to 1 us. The error against the end of that hold is read 90 ns
-into the hold. The plot is the tt run on the core.
+stretched to 300 ns. The error against the end of that hold is read 90 ns
+into the hold. The plot is the tt run on the core from before the stretch
+was cut from 1 us, and it was not redrawn.
 
 .. image:: settling.png
    :width: 60%

@@ -248,9 +248,9 @@ model's block runs and the whole macro with its logic.
        ready at tt and ss_cold outside CI. The mismatch rows of the trim
        DAC, its crossing rows and its planted fault run on the core
        (``trimcore`` bench). THD mismatch takes 2 samples and the trim DAC
-       4. The trim bench takes a 0.25 ns maximum step, and the function,
-       thd, codetime and powerup benches take short steps only around
-       their edges (section 3).
+       4. The function, thd, trim, offset, step, clocks, stress, holdstep,
+       codetime and powerup benches take short steps only around their
+       edges (section 3).
      - signoff run: rows ``function``, ``trim_bits``, ``logic_bench``.
        ``make powerup-ready``, recorded in ``doc/datasheet.rst``.
 

@@ -131,10 +131,10 @@ now drives the top device of the stack.
 14. Device stress row missed
 ----------------------------
 
-The stress bench reads every 1.8 V device of the core at a 5 ps step. The
-row holds the worst terminal voltage at or below vdd and is missed at every
-corner after three attempts, all on the extracted switches and array except
-the first.
+The stress bench reads every 1.8 V device of the core at a 5 ps step
+around every recorded edge. The row holds the worst terminal voltage at or
+below vdd and is missed at every corner after three attempts, all on the
+extracted switches and array except the first.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,39 @@ so the loop gain has already fallen by 4.3 to 6.6 dB at 10 kHz. The
 model bench now also reads the loop gain at 10 Hz and brings the static
 gain to 10 kHz by that roll-off before it compares. At 10 Hz the loop's
 OTA gain matches the static transfer within 0.1 dB at all three points.
+
+27. The model missed the transistors' THD
+-----------------------------------------
+
+After the hold-stage redesign the model gave -129.5 dBc at tt against
+-122.4 dBc from the thd bench, and -126.6 against -107.9 dBc at ss_cold.
+At ss_cold the transistors' spectrum held HD3, HD5, HD7 and HD9 within
+20 dB of each other, the mark of a sharp curve, and it did not change with
+a 78 kHz sine. The step bench reads only the full-scale step, which had
+settled to 0.4 uV, but steps of 0.2 V left 4 uV at the read instant, with
+a tail of about 12 ns. The model read the hold stage's transfer from a
+slow ramp and so never saw it. The model bench now holds the core at
+fifteen levels, reads each hold where the thd bench does and again 200 ns
+later, and the model adds that residue at the output
+(``bench/model_settling.spice``). The model then gives -109.3 dBc at
+ss_cold and -120.3 dBc at ff_hot, within 1.8 dB of the transistors.
+
+At tt and ss_hot it still reads 11.3 and 5.8 dB low. There the model
+matches the core held at DC levels, but a 78 kHz sine at tt gives
+-138.0 dBc against -122.4 dBc at 2.42 MHz, so the term left is in the
+front end and grows with frequency. The capacitance of the bottom plate
+and of the input pin, read by AC at nine levels, curves too little to
+explain it. This is the second recorded attempt at the
+``thd_agreement_db`` goal, which stays in ``signoff/pending``.
+
+28. The common-mode figure held the simulator's error
+-----------------------------------------------------
+
+The cmfb bench ran at ngspice's default reltol of 1e-3, which left up to
+1.9 mV of numerical error in ``cm_error_mv`` (1.213 mV at ff_cold, where a
+0.05 ns step at tight tolerances gives 2.658 mV). A coarser step had moved
+the figure from 1.69 to 1.09 mV and was rejected for it, though the error
+was in the old deck. The bench now runs at the thd bench's tolerances with
+steps of up to 2 ns, where halving the tolerances moves the figure by less
+than 2 uV, and the old deck at tight tolerances agrees with it within
+24 uV at tt and ff_cold.

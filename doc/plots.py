@@ -25,7 +25,7 @@ from azot import model, ngspice, spectrum  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FCLK    = 5e6
 TCLK    = 1 / FCLK
-TLONG   = 1e-6
+TLONG   = 300e-9
 SIZE    = (5.0, 3.2)
 DPI     = 100
 

@@ -30,7 +30,8 @@ def ideal(**changes):
         ron_level_v=tuple(LEVELS), ron_ohm=tuple(0.0 * LEVELS), c_bottom_f=1.2e-12,
         vout_v=tuple(GRID), vid_v=tuple(0.0 * GRID), beta=0.78,
         injection_input_v=tuple(GRID), injection_error_v=tuple(0.0 * GRID),
-        trim_offset_v=0.0, noise_v=0.0, source_ohm=0.0)
+        trim_offset_v=0.0, noise_v=0.0, source_ohm=0.0,
+        settle_level_v=tuple(GRID), settle_error_v=tuple(0.0 * GRID))
     values.update(changes)
     return model.Parameters(**values)
 
@@ -76,6 +77,25 @@ def test_outside_a_measured_curve_fails():
         model.record(parameters, COMMON, FCLK)
 
 
+def test_residue_adds_at_the_output():
+    gain = 1000.0
+    parameters = ideal(vid_v=tuple(GRID / gain), settle_error_v=tuple(-2e-3 * GRID))
+    settled = 0.5 / (1 + 1 / (gain * 0.78))
+    assert float(model.held(0.5, parameters)) == pytest.approx(settled * (1 - 2e-3), abs=1e-9)
+
+
+def test_falling_settling_levels_fail():
+    parameters = ideal(settle_level_v=tuple(-1.0 * GRID))
+    with pytest.raises(model.ModelError, match="settling levels do not rise"):
+        model.held(0.1, parameters)
+
+
+def test_output_outside_the_settling_levels_fails():
+    parameters = ideal(settle_level_v=tuple(0.5 * GRID))
+    with pytest.raises(model.ModelError, match="held output .* outside the measured"):
+        model.record(parameters, COMMON, FCLK)
+
+
 def test_falling_hold_transfer_fails():
     parameters = ideal(vid_v=tuple(-1.0 * GRID))
     with pytest.raises(model.ModelError, match="does not rise"):
@@ -101,6 +121,22 @@ def test_cubic_injection_gives_analytic_hd3():
     samples = model.record(parameters, COMMON, FCLK)
     expected = 20 * math.log10(abs(cubic) * (2 * AMPLITUDE) ** 2 / 4)
     assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_cubic_residue_gives_analytic_hd3():
+    cubic = 2e-4
+    parameters = ideal(settle_error_v=tuple(cubic * GRID ** 3))
+    samples = model.record(parameters, COMMON, FCLK)
+    expected = 20 * math.log10(cubic * (2 * AMPLITUDE) ** 2 / 4)
+    assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
+
+
+def test_residue_bump_gives_higher_odd_harmonics():
+    bump = -4e-6 * numpy.sign(GRID) * numpy.exp(-((numpy.abs(GRID) - 0.22) / 0.1) ** 2)
+    samples = model.record(ideal(settle_error_v=tuple(bump)), COMMON, FCLK)
+    assert -115 < harmonic_dbc(samples, 3) < -105
+    assert harmonic_dbc(samples, 5) > harmonic_dbc(samples, 3) - 12
+    assert harmonic_dbc(samples, 2) < FLOOR_DBC
 
 
 def test_compressing_cubic_lowers_the_peaks():
@@ -135,12 +171,15 @@ def test_terms_add_as_waveforms():
 
 def test_terms_split_the_errors():
     parameters = ideal(ron_ohm=(5.0,) * len(LEVELS), vid_v=tuple(GRID / 1e3),
-                       injection_error_v=tuple(1e-4 * GRID), noise_v=1e-3, trim_offset_v=1e-3)
+                       injection_error_v=tuple(1e-4 * GRID), noise_v=1e-3, trim_offset_v=1e-3,
+                       settle_error_v=tuple(1e-5 * GRID))
     split = model.terms(parameters)
     assert split["switch"].ron_ohm == parameters.ron_ohm
     assert set(split["switch"].vid_v) == {0.0} and split["switch"].noise_v == 0
     assert split["hold"].vid_v == parameters.vid_v and set(split["hold"].ron_ohm) == {0.0}
     assert split["injection"].injection_error_v == parameters.injection_error_v
+    assert split["settling"].settle_error_v == parameters.settle_error_v
+    assert set(split["hold"].settle_error_v) == {0.0}
     assert all(single.trim_offset_v == 0 for single in split.values())
 
 
@@ -222,6 +261,8 @@ def write_blocks(folder):
     bench.write_block(folder / "sampling.txt", "sampling", {
         "level_input_v": inputs, "level_held_v": inputs + 4e-4,
         "code": list(model.CODES), "code_held_v": dac(0.83e-3)})
+    bench.write_block(folder / "settling.txt", "settling", {
+        "settle_level_v": inputs, "settle_error_v": -1e-6 * inputs})
 
 
 def test_blocks_give_parameters(tmp_path):
@@ -231,11 +272,12 @@ def test_blocks_give_parameters(tmp_path):
     assert parameters.noise_v == pytest.approx(3e-4)
     assert parameters.trim_offset_v == pytest.approx(-0.012 + 16 * 0.83e-3)
     assert max(abs(e) for e in parameters.injection_error_v) < 1e-12
+    assert parameters.settle_error_v[-1] == pytest.approx(-0.7e-6)
     result = model.figures(parameters, COMMON, FCLK, seed=1)
     assert result["sndr_db"] == pytest.approx(10 * math.log10(0.18 / 9e-8), abs=0.3)
 
 
-@pytest.mark.parametrize("name", ["switch", "hold", "track", "sampling"])
+@pytest.mark.parametrize("name", ["switch", "hold", "track", "sampling", "settling"])
 def test_missing_block_file_fails(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / f"{name}.txt").unlink()
@@ -280,6 +322,14 @@ def test_short_table_fails(tmp_path):
     text = path.read_text().replace("ron_ohm = ", "ron_ohm = 18 19\n# ", 1)
     path.write_text(text)
     with pytest.raises(model.ModelError, match="same length"):
+        model.parameters_from_blocks(tmp_path)
+
+
+def test_falling_settling_file_fails(tmp_path):
+    write_blocks(tmp_path)
+    bench.write_block(tmp_path / "settling.txt", "settling", {
+        "settle_level_v": [0.1, 0.0, 0.2], "settle_error_v": [0.0, 0.0, 0.0]})
+    with pytest.raises(model.ModelError, match="settle_level_v does not rise"):
         model.parameters_from_blocks(tmp_path)
 
 
