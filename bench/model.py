@@ -246,7 +246,9 @@ def settling_block(workdir, corner):
     numbers = range(1, SETTLING_LEVELS + 1)
     levels = need(figures, [f"settle_level_v_{k}" for k in numbers], "settling")
     errors = need(figures, [f"settle_error_v_{k}" for k in numbers], "settling")
-    if max(abs(error) for error in errors) > 1e-3:
+    # A missed read is left at a megavolt, while a broken stage's residue is
+    # still a figure to model.
+    if max(abs(error) for error in errors) > 1e3:
         raise BenchError("a hold of the settling block was not read, see settling.log")
     write_block(os.path.join(workdir, "settling.txt"), f"hold-stage settling at {corner}", {
         "settle_level_v": levels, "settle_error_v": errors})

@@ -268,13 +268,13 @@ off by its own configuration.
 
 Every row of the specification is listed below with its figure at tt and
 at the worst corner. The figures come from the clean-clone CI run of
-commit ac598dc on 2026-12-24 (``.ci/run``, whose ``make test`` runs
+commit e6653ce on 2026-12-24 (``.ci/run``, whose ``make test`` runs
 ``signoff run signoff/azot.toml``) for the function, power, settling,
-THD, loop, common-mode and model rows and the local-loop rows. The offset,
-trim, startup, clock and logic rows still give the run of commit 17c11f9
-on 2026-12-23, made before the hold stage was redesigned, and are not yet
-refreshed, and the curves of sections 10 to 12
-are drawn from the same run by ``doc/plots.py``. The source column says
+THD, loop, common-mode, model, offset and trim rows and the local-loop
+rows. The startup, clock and logic rows were met in that run, and the
+figures given for them are from the run of commit 17c11f9 on
+2026-12-23. The curves of sections 10 to 12 are drawn from the 17c11f9
+run by ``doc/plots.py`` and were not redrawn. The source column says
 where each figure comes from:
 
 - *macro*: the whole ``azot``, with the analog core and azot_ctrl as the
@@ -312,14 +312,14 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - macro
    * - settling: error 90 ns into hold after a full-scale step
      - at most 0.4 mV
-     - 0.0002 mV
-     - 0.0025 mV
-     - ff_hot
+     - 0.0003 mV
+     - 0.0019 mV
+     - ss_cold
      - core
    * - settling_8msps (stretch): the same at 8 MS/s
      - at most 0.4 mV
-     - 0.0136 mV
-     - 0.0519 mV
+     - 0.0037 mV
+     - 0.0507 mV
      - ss_hot
      - core
    * - thd, thd_tt: full-scale sine at 2.42 MHz
@@ -330,15 +330,15 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - core
    * - offset_trimmed: after trim at 27 C and 1.8 V
      - +-0.6 mV
-     - -0.399 to 0.368 mV
-     - -0.399 mV
-     - sample 2
+     - -0.397 to 0.364 mV
+     - -0.397 mV
+     - sample 16
      - core
    * - offset_trimmed_drift: the same code at -40 and 125 C, 1.62 and 1.98 V
      - +-1.5 mV
      - 
-     - -0.844 mV
-     - -40 C, 1.62 V, sample 7
+     - -0.651 mV
+     - -40 C, 1.62 V, sample 16
      - core
    * - trim_range: half the span of codes 0 to 31
      - at least 12 mV
@@ -366,9 +366,9 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - core
    * - cm_output: output common mode with a 100 mV input common-mode step
      - at most 15 mV
-     - 1.51 mV
-     - 2.41 mV
-     - ss_hot
+     - 1.22 mV
+     - 2.66 mV
+     - ff_cold
      - core
    * - startup: bias cell from a fast supply ramp
      - at most 2 us
@@ -384,13 +384,13 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - model
    * - model_thd_tt
      - at most -62 dBc
-     - -129.5 dBc
+     - -132.7 dBc
      - 
      - 
      - model
    * - thd_agreement_db: model against transistors at tt
      - at most 2 dB
-     - 7.1 dB
+     - 10.3 dB
      - 
      - 
      - model and core, **missed**
@@ -577,14 +577,14 @@ would not catch. They come from the same run.
    * - thd_mismatch: 2 fixed-seed samples
      - at most -62 dBc
      - 
-     - -117.8 dBc
+     - -120.8 dBc
      - sample 2
      - core
    * - cm_output_mismatch: 16 samples at tt and at ff_cold
      - at most 15 mV
      - 
-     - 4.78 mV
-     - tt, sample 10
+     - 5.84 mV
+     - ff_cold, sample 10
      - core
    * - trim_range_mismatch: 4 samples
      - at least 12 mV
@@ -607,9 +607,13 @@ would not catch. They come from the same run.
 
 The THD figures are converged at tt (``doc/design_review.rst``,
 section 3). Over the corners the THD ranges from -130.8 dBc at ff_cold to
--107.9 dBc at ss_cold. The model gives -129.5 dBc at tt, 7.1 dB under the
-transistors, and 18.7 dB under them at ss_cold, so the transistors carry a
-distortion term that the model does not (``signoff/pending``).
+-107.9 dBc at ss_cold. The worst of the eight crossing corners is
+-98.6 dBc at ff_hot_low (``doc/crossings.rst``). The model comes within
+2.1 dB of the transistors at ss_cold, ff_cold and ff_hot, but gives
+-132.7 dBc at tt, 10.3 dB under them, and 5.8 dB under them at ss_hot.
+At tt a 78 kHz sine gives -138.0 dBc on the transistors, so the term the
+model lacks is in the front end and grows with the input frequency
+(``signoff/pending``).
 
 9. Power
 --------
@@ -642,11 +646,12 @@ process, and ff_hot draws 1.75 times the tt power. The design budget is
 
 The trim procedure (``python3 -m azot.trim``) takes the offsets read at
 codes 4 and 27 at 27 C and 1.8 V, and returns the code. Over the 16
-mismatch samples of the offset rows, the untrimmed offset at code 16 spans
--4.32 to 9.18 mV (mean 0.44 mV, standard deviation 3.71 mV), read from the
-line through the two offsets that the procedure takes. The codes found were
-5, 10, 12 (three times), 13 (twice), 17 (three times), 18, 19 (twice), 20
-and 21 (twice), and every trimmed offset lies within -0.399 and 0.368 mV.
+mismatch samples of the offset rows, in the run of commit 17c11f9, the
+untrimmed offset at code 16 spans -4.32 to 9.18 mV (mean 0.44 mV, standard
+deviation 3.71 mV), read from the line through the two offsets that the
+procedure takes. The codes found there were 5, 10, 12 (three times), 13
+(twice), 17 (three times), 18, 19 (twice), 20 and 21 (twice). In the run of
+commit e6653ce every trimmed offset lies within -0.397 and 0.364 mV.
 The DAC's step is 0.830 mV at tt and moves by less than 0.2 % over the
 corners.
 
@@ -671,7 +676,7 @@ and reads each hold at the read instant and 200 ns later.
 The hold block is the loop bench's network, with the real CMFB in its hold
 state and the real off switches. The noise is an estimate from ``.noise``,
 because ngspice has no periodic noise analysis. The table gives the block
-figures at tt.
+figures at tt from the run of commit e6653ce.
 
 .. list-table::
    :header-rows: 1
@@ -692,8 +697,10 @@ figures at tt.
      - 97 uV rms (102 uV)
    * - noise frozen in hold, .noise estimate
      - 134 uV rms
-   * - THD of the switch, hold and injection terms alone
-     - -134.6, -129.8, -138.3 dBc
+   * - settling residue at the read instant over full scale, at most
+     - 1.2 uV
+   * - THD of the switch, hold, injection and settling terms alone
+     - -134.6, -129.8, -137.8, -131.4 dBc
 
 The OTA's gain is checked against the loop bench at mid-swing and at both
 swing ends. Its dominant pole lies near 5 kHz, so the static gain is
@@ -851,7 +858,8 @@ is not covered by CI, and why.
    * - device stress
      - missed after three attempts, listed in ``signoff/pending``
    * - model THD against the transistors at tt
-     - 7.1 dB apart against 2 dB, listed in ``signoff/pending``
+     - 10.3 dB apart against 2 dB after two attempts, listed in
+       ``signoff/pending``
    * - random ratio of the capacitor array (stretch)
      - 0.127 % at 3 sigma against a 0.1 % budget, listed in
        ``signoff/pending``

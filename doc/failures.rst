@@ -331,10 +331,11 @@ a tail of about 12 ns. The model read the hold stage's transfer from a
 slow ramp and so never saw it. The model bench now holds the core at
 fifteen levels, reads each hold where the thd bench does and again 200 ns
 later, and the model adds that residue at the output
-(``bench/model_settling.spice``). The model then gives -109.3 dBc at
-ss_cold and -120.3 dBc at ff_hot, within 1.8 dB of the transistors.
+(``bench/model_settling.spice``). In the clean-clone CI run of e6653ce the
+model gives -109.4 dBc at ss_cold, -120.4 dBc at ff_hot and -132.9 dBc at
+ff_cold, within 2.1 dB of the transistors.
 
-At tt and ss_hot it still reads 11.3 and 5.8 dB low. There the model
+At tt and ss_hot it still reads 10.3 and 5.8 dB low. There the model
 matches the core held at DC levels, but a 78 kHz sine at tt gives
 -138.0 dBc against -122.4 dBc at 2.42 MHz, so the term left is in the
 front end and grows with frequency. The capacitance of the bottom plate
