@@ -3,18 +3,29 @@
 # ============================================================================
 """Model of the AZOT track-and-hold built from block runs.
 
-Each side's bottom plate lags its input by tau(v) dv/dt, with
-tau(v) = (Rsrc + Ron(v)) Cbottom.  The held sample is then
+The front end is read on the full-scale sine itself: the sampling network
+of real switches with an ideal amplifier takes the thd bench's sine, and
+its held record less the sine is the front end's error f(theta) at each
+phase of the sine.  A held sample of the sine at phase theta is then
 
-    y = H(x + injection(x) + trim) + noise
+    x = A sin(theta) + f(theta)
+    y = H(x)
+    read = y + r(y) + noise
 
-where x is the lagged differential input and H is the hold stage's static
-transfer, found from the OTA input vid that holds each output:
-x = y + vid(y) / beta.  The sample is read before the hold has settled, so
-it also carries the residue r(y) that the hold stage leaves at the read
-instant:
+where H is the hold stage's static transfer, found from the OTA input vid
+that holds each output: x = y + vid(y) / beta, and r(y) the residue that the
+hold stage leaves at the read instant, before it has fully settled.
 
-    read = y + r(y)
+A DC input, and the breakdown of the front end at DC, take the static
+terms instead.  Each side's bottom plate lags its input by tau(v) dv/dt,
+with tau(v) = (Rsrc + Ron(v)) Cbottom, and the opening switches add the
+injection, read at DC levels, and the trim offset:
+
+    y = H(x + injection(x) + trim)
+
+On the sine the front end's error exceeds these static terms, because it
+also holds the tracking memory of the switches, which neither a DC level
+nor a ramp shows.
 
 Every curve is the measured one, read between its points.  The distortion
 terms are added as waveforms.
@@ -64,6 +75,11 @@ class Parameters:
     noise_v: float
     settle_level_v: tuple
     settle_error_v: tuple
+    front_phase_rad: tuple
+    front_error_v: tuple
+    front_peak_v: float
+    front_fclk_hz: float
+    front_common_v: float
     source_ohm: float = SOURCE_OHM
 
 
@@ -122,21 +138,76 @@ def residue(y, parameters):
     return numpy.interp(y, levels, parameters.settle_error_v)
 
 
-def held(x, parameters):
-    """Held differential output at the read instant for the sampled input x, no noise."""
-    settled = hold(x + injection(x, parameters) + parameters.trim_offset_v, parameters)
+def hold_and_read(x, parameters):
+    """Held differential output at the read instant for the hold-stage input x, no noise."""
+    settled = hold(x, parameters)
     return settled + residue(settled, parameters)
+
+
+def held(x, parameters):
+    """Held output at the read instant for a DC input x, through the static front end."""
+    return hold_and_read(x + injection(x, parameters) + parameters.trim_offset_v, parameters)
+
+
+def front(theta, parameters):
+    """Front end's error on the full-scale sine at its phase theta.
+
+    The block's phases are spaced evenly over a turn, so the error is read
+    between them by trigonometric interpolation, which is exact for a curve
+    of fewer harmonics than half the phases.
+    """
+    phases = numpy.mod(numpy.asarray(parameters.front_phase_rad, dtype=float), 2 * math.pi)
+    errors = numpy.asarray(parameters.front_error_v, dtype=float)
+    count = phases.size
+    if count < 8 or errors.size != count:
+        raise ModelError(f"the front block holds {count} phases and {errors.size} errors, "
+                         "not eight or more of each")
+    order = numpy.argsort(phases)
+    phases, errors = phases[order], errors[order]
+    spacing = numpy.diff(numpy.append(phases, phases[0] + 2 * math.pi))
+    if numpy.max(numpy.abs(spacing - 2 * math.pi / count)) > 1e-6:
+        raise ModelError("the front block's phases are not spaced evenly over a turn")
+    coefficients = numpy.fft.fft(errors) / count
+    harmonics = numpy.fft.fftfreq(count, 1 / count)
+    shifted = numpy.atleast_1d(numpy.asarray(theta, dtype=float)) - phases[0]
+    value = numpy.zeros(shifted.shape)
+    for harmonic, coefficient in zip(harmonics, coefficients):
+        if count % 2 == 0 and harmonic == -count // 2:
+            value += coefficient.real * numpy.cos(harmonic * shifted)
+        else:
+            value += (coefficient * numpy.exp(1j * harmonic * shifted)).real
+    return value if numpy.ndim(theta) else float(value[0])
 
 
 # ----------------------------------------------------------------------------
 # Sine record
 # ----------------------------------------------------------------------------
 
-def sampled_input(parameters, common_v, fclk, count=RECORD, signal_bin=SIGNAL_BIN,
-                  amplitude_v=AMPLITUDE_V):
-    """Differential bottom-plate voltage at each sampling instant of a coherent sine."""
+def _phases(count, signal_bin):
+    return 2 * math.pi * signal_bin * numpy.arange(count) / count
+
+
+def front_input(parameters, common_v, fclk, count=RECORD, signal_bin=SIGNAL_BIN,
+                amplitude_v=AMPLITUDE_V):
+    """Differential hold-stage input at each sample of a coherent sine, from the front block."""
+    if abs(2 * amplitude_v - parameters.front_peak_v) > 1e-9:
+        raise ModelError(f"the front block's sine peaks at {parameters.front_peak_v:g} V, "
+                         f"not at the record's {2 * amplitude_v:g} V")
+    if abs(fclk - parameters.front_fclk_hz) > 1e-6 * fclk:
+        raise ModelError(f"the front block ran at {parameters.front_fclk_hz:g} Hz, "
+                         f"not at the record's {fclk:g} Hz")
+    if abs(common_v - parameters.front_common_v) > 1e-9:
+        raise ModelError(f"the front block's sine sits at {parameters.front_common_v:g} V, "
+                         f"not at the record's {common_v:g} V")
+    phase = _phases(count, signal_bin)
+    return 2 * amplitude_v * numpy.sin(phase) + front(phase, parameters)
+
+
+def static_input(parameters, common_v, fclk, count=RECORD, signal_bin=SIGNAL_BIN,
+                 amplitude_v=AMPLITUDE_V):
+    """Differential bottom-plate voltage at each sample of a coherent sine, from the static lag."""
     omega = 2 * math.pi * fclk * signal_bin / count
-    phase = omega * numpy.arange(count) / fclk
+    phase = _phases(count, signal_bin)
     swing = amplitude_v * numpy.sin(phase)
     slope = amplitude_v * omega * numpy.cos(phase)
     positive = lag(common_v + swing, slope, parameters)
@@ -144,14 +215,24 @@ def sampled_input(parameters, common_v, fclk, count=RECORD, signal_bin=SIGNAL_BI
     return positive - negative
 
 
+def _noisy(samples, parameters, seed):
+    if seed is None:
+        return samples
+    return samples + numpy.random.default_rng(seed).normal(0.0, parameters.noise_v, samples.size)
+
+
 def record(parameters, common_v, fclk, seed=None, count=RECORD, signal_bin=SIGNAL_BIN,
            amplitude_v=AMPLITUDE_V):
     """Held samples of the sine, with Gaussian noise when a seed is given."""
-    samples = held(sampled_input(parameters, common_v, fclk, count, signal_bin, amplitude_v),
-                   parameters)
-    if seed is not None:
-        samples = samples + numpy.random.default_rng(seed).normal(0.0, parameters.noise_v, count)
-    return samples
+    x = front_input(parameters, common_v, fclk, count, signal_bin, amplitude_v)
+    return _noisy(hold_and_read(x, parameters), parameters, seed)
+
+
+def static_record(parameters, common_v, fclk, seed=None, count=RECORD, signal_bin=SIGNAL_BIN,
+                  amplitude_v=AMPLITUDE_V):
+    """Held samples of the sine through the static front end, noise as in record."""
+    x = static_input(parameters, common_v, fclk, count, signal_bin, amplitude_v)
+    return _noisy(held(x, parameters), parameters, seed)
 
 
 def figures(parameters, common_v, fclk, seed, count=RECORD, signal_bin=SIGNAL_BIN,
@@ -176,18 +257,27 @@ def ideal(parameters):
         injection_error_v=tuple(0.0 for _ in parameters.injection_error_v),
         trim_offset_v=0.0,
         noise_v=0.0,
-        settle_error_v=tuple(0.0 for _ in parameters.settle_error_v))
+        settle_error_v=tuple(0.0 for _ in parameters.settle_error_v),
+        front_error_v=tuple(0.0 for _ in parameters.front_error_v))
 
 
 def terms(parameters):
-    """Parameter sets with one error term each, for a breakdown of the THD."""
+    """Parameter sets with one error term of the record each, for a breakdown of the THD."""
+    base = ideal(parameters)
+    return {
+        "front": dataclasses.replace(base, front_error_v=parameters.front_error_v),
+        "hold": dataclasses.replace(base, vid_v=parameters.vid_v),
+        "settling": dataclasses.replace(base, settle_error_v=parameters.settle_error_v),
+    }
+
+
+def static_terms(parameters):
+    """Parameter sets with one static front-end term each, for static_record."""
     base = ideal(parameters)
     return {
         "switch": dataclasses.replace(base, ron_ohm=parameters.ron_ohm,
                                       source_ohm=parameters.source_ohm),
-        "hold": dataclasses.replace(base, vid_v=parameters.vid_v),
         "injection": dataclasses.replace(base, injection_error_v=parameters.injection_error_v),
-        "settling": dataclasses.replace(base, settle_error_v=parameters.settle_error_v),
     }
 
 
@@ -280,7 +370,7 @@ def _positive(value, name, path):
 def blocks(directory):
     """Every block-run file of the model bench, read and checked."""
     paths = {name: os.path.join(directory, f"{name}.txt")
-             for name in ("switch", "hold", "track", "sampling", "settling")}
+             for name in ("switch", "hold", "track", "sampling", "settling", "front")}
     switch = read_block(paths["switch"], ("ron_level_v", "ron_ohm", "c_bottom_f", "cs_p_f", "cs_n_f"))
     hold_block = read_block(paths["hold"], ("vout_v", "vid_v", "c_top_p_f", "c_top_n_f",
                                             "cs_hold_p_f", "cs_hold_n_f", "c_ota_p_f",
@@ -288,12 +378,14 @@ def blocks(directory):
     track = read_block(paths["track"], ("sampled_noise_v2",))
     sampling = read_block(paths["sampling"], ("level_input_v", "level_held_v", "code", "code_held_v"))
     settling = read_block(paths["settling"], ("settle_level_v", "settle_error_v"))
-    return paths, switch, hold_block, track, sampling, settling
+    front_block = read_block(paths["front"], ("front_phase_rad", "front_error_v", "front_peak_v",
+                                              "front_fclk_hz", "front_common_v"))
+    return paths, switch, hold_block, track, sampling, settling, front_block
 
 
 def parameters_from_blocks(directory, code=TRIM_CODE):
     """Model parameters from the block-run files in directory."""
-    paths, switch, hold_block, track, sampling, settling = blocks(directory)
+    paths, switch, hold_block, track, sampling, settling, front_block = blocks(directory)
 
     levels, ohms = _table(switch, ("ron_level_v", "ron_ohm"), paths["switch"], 3)
     if min(ohms) <= 0:
@@ -328,10 +420,21 @@ def parameters_from_blocks(directory, code=TRIM_CODE):
     if numpy.any(numpy.diff(settle_levels) <= 0):
         raise ModelError(f"{paths['settling']}: settle_level_v does not rise")
 
+    phases, front_errors = _table(front_block, ("front_phase_rad", "front_error_v"),
+                                  paths["front"], 8)
+    peak = _positive(_scalar(front_block, "front_peak_v", paths["front"]), "front_peak_v",
+                     paths["front"])
+    front_fclk = _positive(_scalar(front_block, "front_fclk_hz", paths["front"]),
+                           "front_fclk_hz", paths["front"])
+    front_common = _positive(_scalar(front_block, "front_common_v", paths["front"]),
+                             "front_common_v", paths["front"])
+
     return Parameters(
         ron_level_v=levels, ron_ohm=ohms, c_bottom_f=c_bottom,
         vout_v=vout, vid_v=vid, beta=beta,
         injection_input_v=inputs, injection_error_v=tuple(error),
         trim_offset_v=float(every[code]),
         noise_v=math.sqrt(sum(noise_v2)),
-        settle_level_v=settle_levels, settle_error_v=settle_errors)
+        settle_level_v=settle_levels, settle_error_v=settle_errors,
+        front_phase_rad=phases, front_error_v=front_errors, front_peak_v=peak,
+        front_fclk_hz=front_fclk, front_common_v=front_common)

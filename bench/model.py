@@ -22,6 +22,13 @@ TRANSFER_GRID_V   = numpy.linspace(-0.7, 0.7, 57)
 DEFAULT_SEED      = 1
 SETTLING_LEVELS   = 15
 
+# Front block: the thd bench's sine, 64 samples at bin 31 from phase 20 deg,
+# two warm-up cycles, each sample taken at the clock's falling edge
+FRONT_COUNT       = 64
+FRONT_BIN         = 31
+FRONT_PHASE_DEG   = 20.0
+FRONT_WARMUP      = 2
+
 # Hold block on the loop benches' circuit, with current probes placed in the
 # nets that it gives the sampling capacitors and the OTA inputs
 LOOP_CIRCUIT = os.path.join("bench", "loop_circuit.spice")
@@ -241,6 +248,27 @@ def sampling_block(workdir, corner, c_ota, fclk):
         "code_held_v": [at(held, cycle, 0.95) for cycle in codes]})
 
 
+def front_phases(fclk):
+    """The sine's phase at each sample's sampling edge, (cycle + 1/2) tclk."""
+    cycles = FRONT_WARMUP + numpy.arange(FRONT_COUNT) + 0.5
+    fin = FRONT_BIN * fclk / FRONT_COUNT
+    return 2 * math.pi * fin * cycles / fclk + math.radians(FRONT_PHASE_DEG)
+
+
+def front_block(workdir, corner, c_ota, fclk, vicm):
+    peak = 2 * model.AMPLITUDE_V
+    simulate("front", workdir, {"c_ota": c_ota, "fs": peak, "front_bin": FRONT_BIN,
+                                "front_count": FRONT_COUNT, "front_phase": FRONT_PHASE_DEG})
+    _, (held,) = columns(os.path.join(workdir, "front_samples.txt"), 1)
+    if held.size != FRONT_COUNT:
+        raise BenchError(f"the front block wrote {held.size} samples, not {FRONT_COUNT}")
+    phases = front_phases(fclk)
+    write_block(os.path.join(workdir, "front.txt"), f"front end on the sine at {corner}", {
+        "front_phase_rad": numpy.mod(phases, 2 * math.pi),
+        "front_error_v": held - peak * numpy.sin(phases),
+        "front_peak_v": peak, "front_fclk_hz": fclk, "front_common_v": vicm})
+
+
 def settling_block(workdir, corner):
     figures = simulate("settling", workdir, references=False)
     numbers = range(1, SETTLING_LEVELS + 1)
@@ -354,6 +382,9 @@ def report(parameters, hold_values, loop_figures, sampled_v2, corner, temp_c, vi
     for name, single in model.terms(parameters).items():
         thd = spectrum.thd_dbc(model.record(single, vicm, fclk), model.SIGNAL_BIN)
         print(f"{name}_thd_dbc = {thd:.2f}")
+    for name, single in model.static_terms(parameters).items():
+        thd = spectrum.thd_dbc(model.static_record(single, vicm, fclk), model.SIGNAL_BIN)
+        print(f"static_{name}_thd_dbc = {thd:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -378,7 +409,7 @@ def main():
     except ValueError as error:
         fail(f"a corner setting is not a number: {error}")
     for name in ("switch.txt", "hold.txt", "track.txt", "sampling.txt", "settling.txt",
-                 "noise_devices.txt", "transfer.txt"):
+                 "front.txt", "front_samples.txt", "noise_devices.txt", "transfer.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
 
@@ -388,8 +419,9 @@ def main():
         if not levels[0] <= min(vicm, vcm) <= max(vicm, vcm) <= levels[-1]:
             raise BenchError(f"the switch levels {levels[0]} to {levels[-1]} V miss vicm or vcm")
         hold_values, loop_figures = hold_block(workdir, corner)
-        sampling_block(workdir, corner, (hold_values["c_ota_p_f"] + hold_values["c_ota_n_f"]) / 2,
-                       fclk)
+        c_ota = (hold_values["c_ota_p_f"] + hold_values["c_ota_n_f"]) / 2
+        sampling_block(workdir, corner, c_ota, fclk)
+        front_block(workdir, corner, c_ota, fclk, vicm)
         settling_block(workdir, corner)
 
         # model

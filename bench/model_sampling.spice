@@ -1,5 +1,5 @@
 * ============================================================================
-* model_sampling.spice   Sampling network of real switches, ideal amplifier
+* model_sampling.spice   Held levels and trim codes of the sampling network
 * ============================================================================
 * Included by bench/model.py after the corner's header, the cells, the
 * reference buffer and .param c_ota (OTA input capacitance a side).
@@ -8,7 +8,6 @@
 * Parameters
 * ----------------------------------------------------------------------------
 .param tclk = {1/fclk}
-.param gm   = 10m
 .csparam tclk = {tclk}
 
 * At the default reltol the held levels scatter by about 10 uV at ff_cold,
@@ -71,42 +70,9 @@ vt3 trim3 0 pwl(0 0  {t15} 0  {t15+2n} {vdd}  {t16} {vdd}  {t16+2n} 0  {t17} 0  
 vt4 trim4 0 pwl(0 {vdd}  {t11} {vdd}  {t11+2n} 0  {t16} 0  {t16+2n} {vdd})
 
 * ----------------------------------------------------------------------------
-* Sampling network, as in the core
+* Sampling network and ideal amplifier
 * ----------------------------------------------------------------------------
-xclk   clk p1 p1b p1e p2 p2b vdd 0               azot_clkgen
-xbias  ibias vcmx vdd 0                          azot_bias
-
-xsin_p inp bot_p p1 p1b vdd 0                    azot_bootstrap
-xsin_n inn bot_n p1 p1b vdd 0                    azot_bootstrap
-xcs    top_p bot_p top_n bot_n 0                 azot_sampcap
-xtop   top_p top_n vcmx p1e 0                    azot_switches
-
-xsfa_p outp bot_p p2 p2b vdd 0                   azot_bootstrap
-xsfa_n outn bot_n p2 p2b vdd 0                   azot_bootstrap
-xsho   outp outn p1 p1b vdd 0                    azot_bootstrap
-
-xdac   top_p top_n trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcmx p1 p2 p1b vdd 0
-+      azot_trimdac
-
-cw_outp outp  0 20f
-cw_outn outn  0 20f
-cw_botp bot_p 0 10f
-cw_botn bot_n 0 10f
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-* ----------------------------------------------------------------------------
-* Ideal amplifier
-* ----------------------------------------------------------------------------
-* A transconductor of 10 mS into 1 Gohm (gain 1e7) with its own common-mode
-* loop, loaded at each input by the OTA's measured input capacitance. The
-* held output then carries the network's errors and no gain error.
-bamp_p 0 outp i = gm*(v(top_n) - v(top_p))/2 - gm*((v(outp) + v(outn))/2 - vcm)
-bamp_n 0 outn i = gm*(v(top_p) - v(top_n))/2 - gm*((v(outp) + v(outn))/2 - vcm)
-rout_p outp 0 1g
-rout_n outn 0 1g
-cin_p  top_p 0 {c_ota}
-cin_n  top_n 0 {c_ota}
+.include bench/model_network.spice
 
 * ----------------------------------------------------------------------------
 * Save

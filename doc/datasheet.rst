@@ -664,15 +664,23 @@ corners.
 11. Noise and linearity model
 -----------------------------
 
-The model holds each sample as the input at the sampling instant, lagged by
-the bootstrapped switch's on-resistance and the 100 ohm source driving the
-bottom plate, through the hold stage's static transfer, plus the signal
-dependent injection, the offset and trim, and noise. The sample is read
-90 % into the hold, before the hold stage has fully settled, so the
-residue that the core leaves at that instant is added at the output. Its
-parameters come from block runs of the same netlists at each corner
-(``bench/model.py``). The settling block holds the core at fifteen levels
-and reads each hold at the read instant and 200 ns later.
+The model holds each sample of the full-scale sine as the sine plus the
+front end's error at that phase, through the hold stage's static
+transfer, plus noise. The front end's error is read from a block run of
+the sampling network (real switches, clock generator, bias and trim DAC,
+with an ideal amplifier in place of the hold stage) on the thd bench's
+own sine and step control, so that it holds the switches' lag, the
+injection and the tracking memory of the bootstrapped switches, which
+neither a DC level nor a ramp shows (``doc/failures.rst``, note 27). The
+sample is read 90 % into the hold, before the hold stage has fully
+settled, so the residue that the core leaves at that instant is added at
+the output. Its parameters come from block runs of the same netlists at
+each corner (``bench/model.py``). The settling block holds the core at
+fifteen levels and reads each hold at the read instant and 200 ns later.
+A DC input takes the static front end instead: the lag of the
+bootstrapped switch's on-resistance and the 100 ohm source driving the
+bottom plate, and the injection read at nine DC levels; their THD on the
+sine is given as a breakdown.
 The hold block is the loop bench's network, with the real CMFB in its hold
 state and the real off switches. The noise is an estimate from ``.noise``,
 because ngspice has no periodic noise analysis. The table gives the block

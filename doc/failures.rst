@@ -340,8 +340,28 @@ matches the core held at DC levels, but a 78 kHz sine at tt gives
 -138.0 dBc against -122.4 dBc at 2.42 MHz, so the term left is in the
 front end and grows with frequency. The capacitance of the bottom plate
 and of the input pin, read by AC at nine levels, curves too little to
-explain it. This is the second recorded attempt at the
-``thd_agreement_db`` goal, which stays in ``signoff/pending``.
+explain it. This was the second recorded attempt at the
+``thd_agreement_db`` goal.
+
+The third attempt read the front end alone: the model's sampling network,
+real switches with an ideal amplifier, driven by the thd bench's sine
+with its step control. At tt it gives -123.1 dBc against the core's
+-122.4 dBc, so the term is all in the sampling network. A fit of its 64
+held samples on the input v and its slope s leaves 0.30 uV rms, and a
+v^2 s term takes that to 0.06 uV: the error follows the slope, and grows
+with the level. Ramps at the sine's largest slope through nine levels
+did not show it. With the ramp starting 25 ns before the sampling edge,
+the lag over +-0.525 V moved by only 0.025 ps, a sixth of what the sine
+needs, and starting it 90 ns before moved the lag by 0.7 ps and its part
+even in the slope from 4.4 to 26.7 uV. The switches' tracking has a
+memory of tens of ns, so neither a DC level nor a ramp stands for the
+sine, whose slope turns over within one track phase. The model now reads
+the front end on the sine itself (``bench/model_front.spice``): the held
+record less the sine is the front end's error at each of 64 phases, read
+between them by trigonometric interpolation, and the hold stage's
+transfer and residue act on it as before. Lag and injection at DC stay as
+a breakdown. In block runs of this commit the model gives -122.9 dBc at
+tt, -113.8 dBc at ss_hot and -108.3 dBc at ss_cold.
 
 28. The common-mode figure held the simulator's error
 -----------------------------------------------------

@@ -22,6 +22,7 @@ OMEGA = 2 * math.pi * FCLK * model.SIGNAL_BIN / model.RECORD
 FLOOR_DBC = -150
 GRID = numpy.linspace(-0.7, 0.7, 1401)
 LEVELS = numpy.linspace(0.5, 1.3, 801)
+PHASES = 2 * math.pi * numpy.arange(64) / 64
 
 
 def ideal(**changes):
@@ -31,7 +32,9 @@ def ideal(**changes):
         vout_v=tuple(GRID), vid_v=tuple(0.0 * GRID), beta=0.78,
         injection_input_v=tuple(GRID), injection_error_v=tuple(0.0 * GRID),
         trim_offset_v=0.0, noise_v=0.0, source_ohm=0.0,
-        settle_level_v=tuple(GRID), settle_error_v=tuple(0.0 * GRID))
+        settle_level_v=tuple(GRID), settle_error_v=tuple(0.0 * GRID),
+        front_phase_rad=tuple(PHASES), front_error_v=tuple(0.0 * PHASES),
+        front_peak_v=2 * AMPLITUDE, front_fclk_hz=FCLK, front_common_v=COMMON)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -74,7 +77,7 @@ def test_injection_and_trim_add_at_the_input():
 def test_outside_a_measured_curve_fails():
     parameters = ideal(ron_level_v=tuple(numpy.linspace(0.7, 1.1, 5)), ron_ohm=(20.0,) * 5)
     with pytest.raises(model.ModelError, match="outside the measured"):
-        model.record(parameters, COMMON, FCLK)
+        model.static_record(parameters, COMMON, FCLK)
 
 
 def test_residue_adds_at_the_output():
@@ -118,7 +121,7 @@ def test_cubic_hold_error_gives_analytic_hd3():
 def test_cubic_injection_gives_analytic_hd3():
     cubic = -0.005
     parameters = ideal(injection_error_v=tuple(cubic * GRID ** 3))
-    samples = model.record(parameters, COMMON, FCLK)
+    samples = model.static_record(parameters, COMMON, FCLK)
     expected = 20 * math.log10(abs(cubic) * (2 * AMPLITUDE) ** 2 / 4)
     assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
 
@@ -149,14 +152,14 @@ def test_curved_on_resistance_gives_analytic_hd3():
     curvature = 2000.0
     ohms = 20.0 + curvature * (LEVELS - COMMON) ** 2
     parameters = ideal(ron_ohm=tuple(ohms))
-    samples = model.record(parameters, COMMON, FCLK)
+    samples = model.static_record(parameters, COMMON, FCLK)
     expected = 20 * math.log10(curvature * 1.2e-12 * AMPLITUDE ** 2 * OMEGA / 4)
     assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.1)
 
 
 def test_linear_on_resistance_cancels_between_sides():
     parameters = ideal(ron_ohm=tuple(20.0 + 50.0 * (LEVELS - COMMON)), source_ohm=100.0)
-    samples = model.record(parameters, COMMON, FCLK)
+    samples = model.static_record(parameters, COMMON, FCLK)
     assert spectrum.thd_dbc(samples, model.SIGNAL_BIN) < FLOOR_DBC
 
 
@@ -164,23 +167,96 @@ def test_terms_add_as_waveforms():
     cubic = 1.11e-3
     hold_only = ideal(vid_v=tuple(0.78 * cubic * GRID ** 3))
     both = ideal(vid_v=hold_only.vid_v, injection_error_v=tuple(cubic * GRID ** 3))
-    alone = spectrum.thd_dbc(model.record(hold_only, COMMON, FCLK), model.SIGNAL_BIN)
+    alone = spectrum.thd_dbc(model.static_record(hold_only, COMMON, FCLK), model.SIGNAL_BIN)
     assert alone > -85
-    assert spectrum.thd_dbc(model.record(both, COMMON, FCLK), model.SIGNAL_BIN) < alone - 30
+    assert spectrum.thd_dbc(model.static_record(both, COMMON, FCLK), model.SIGNAL_BIN) < alone - 30
 
 
 def test_terms_split_the_errors():
     parameters = ideal(ron_ohm=(5.0,) * len(LEVELS), vid_v=tuple(GRID / 1e3),
                        injection_error_v=tuple(1e-4 * GRID), noise_v=1e-3, trim_offset_v=1e-3,
-                       settle_error_v=tuple(1e-5 * GRID))
+                       settle_error_v=tuple(1e-5 * GRID), front_error_v=tuple(1e-5 * PHASES))
     split = model.terms(parameters)
-    assert split["switch"].ron_ohm == parameters.ron_ohm
-    assert set(split["switch"].vid_v) == {0.0} and split["switch"].noise_v == 0
-    assert split["hold"].vid_v == parameters.vid_v and set(split["hold"].ron_ohm) == {0.0}
-    assert split["injection"].injection_error_v == parameters.injection_error_v
+    assert set(split) == {"front", "hold", "settling"}
+    assert split["front"].front_error_v == parameters.front_error_v
+    assert set(split["front"].vid_v) == {0.0} and split["front"].noise_v == 0
+    assert split["hold"].vid_v == parameters.vid_v and set(split["hold"].front_error_v) == {0.0}
     assert split["settling"].settle_error_v == parameters.settle_error_v
     assert set(split["hold"].settle_error_v) == {0.0}
-    assert all(single.trim_offset_v == 0 for single in split.values())
+    static = model.static_terms(parameters)
+    assert static["switch"].ron_ohm == parameters.ron_ohm
+    assert set(static["switch"].vid_v) == {0.0} and static["switch"].noise_v == 0
+    assert static["injection"].injection_error_v == parameters.injection_error_v
+    assert set(static["injection"].ron_ohm) == {0.0}
+    assert all(single.trim_offset_v == 0 for single in [*split.values(), *static.values()])
+
+
+# ----------------------------------------------------------------------------
+# Front end on the sine
+# ----------------------------------------------------------------------------
+
+def test_front_is_read_at_its_phase_between_the_points():
+    curve = 1e-3 * numpy.sin(3 * PHASES + 0.4) + 2e-4 * numpy.cos(PHASES)
+    parameters = ideal(front_error_v=tuple(curve))
+    theta = numpy.array([0.05, 1.3, 4.0])
+    expected = 1e-3 * numpy.sin(3 * theta + 0.4) + 2e-4 * numpy.cos(theta)
+    assert model.front(theta, parameters) == pytest.approx(expected, abs=1e-12)
+    assert model.front(PHASES[5], parameters) == pytest.approx(curve[5], abs=1e-12)
+
+
+def test_front_phases_may_come_in_any_order():
+    order = numpy.argsort(numpy.mod(PHASES * 31, 2 * math.pi))
+    shuffled = numpy.mod(PHASES * 31, 2 * math.pi)
+    curve = 5e-4 * numpy.sin(3 * shuffled)
+    parameters = ideal(front_phase_rad=tuple(shuffled), front_error_v=tuple(curve))
+    assert model.front(shuffled[order], parameters) == pytest.approx(curve[order], abs=1e-12)
+    assert model.front(0.7, parameters) == pytest.approx(5e-4 * math.sin(2.1), abs=1e-12)
+
+
+def test_third_harmonic_on_the_front_gives_its_hd3():
+    third = 3e-5
+    parameters = ideal(front_error_v=tuple(third * numpy.sin(3 * PHASES)))
+    samples = model.record(parameters, COMMON, FCLK)
+    expected = 20 * math.log10(third / (2 * AMPLITUDE))
+    assert harmonic_dbc(samples, 3) == pytest.approx(expected, abs=0.05)
+    assert spectrum.thd_dbc(samples, model.SIGNAL_BIN) == pytest.approx(expected, abs=0.05)
+
+
+def test_a_lag_on_the_front_adds_no_distortion():
+    parameters = ideal(front_error_v=tuple(-6e-3 * numpy.cos(PHASES) + 4e-4))
+    samples = model.record(parameters, COMMON, FCLK)
+    assert spectrum.thd_dbc(samples, model.SIGNAL_BIN) < FLOOR_DBC
+
+
+def test_uneven_front_phases_fail():
+    uneven = PHASES.copy()
+    uneven[3] += 0.01
+    with pytest.raises(model.ModelError, match="not spaced evenly"):
+        model.record(ideal(front_phase_rad=tuple(uneven)), COMMON, FCLK)
+
+
+def test_front_of_too_few_phases_fails():
+    few = tuple(2 * math.pi * numpy.arange(4) / 4)
+    with pytest.raises(model.ModelError, match="not eight or more"):
+        model.record(ideal(front_phase_rad=few, front_error_v=(0.0,) * 4), COMMON, FCLK)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"front_peak_v": 0.5}, "peaks at 0.5 V"),
+    ({"front_fclk_hz": 8e6}, r"ran at 8e\+06 Hz"),
+    ({"front_common_v": 0.8}, "sits at 0.8 V"),
+])
+def test_front_of_another_sine_fails(change, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.record(ideal(**change), COMMON, FCLK)
+
+
+def test_front_phases_of_the_bench():
+    phases = bench.front_phases(FCLK)
+    assert phases[0] == pytest.approx(2 * math.pi * 31 * 2.5 / 64 + math.radians(20))
+    assert phases[1] - phases[0] == pytest.approx(2 * math.pi * 31 / 64)
+    spread = numpy.sort(numpy.mod(phases - phases[0], 2 * math.pi))
+    assert spread == pytest.approx(PHASES, abs=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -263,6 +339,9 @@ def write_blocks(folder):
         "code": list(model.CODES), "code_held_v": dac(0.83e-3)})
     bench.write_block(folder / "settling.txt", "settling", {
         "settle_level_v": inputs, "settle_error_v": -1e-6 * inputs})
+    bench.write_block(folder / "front.txt", "front", {
+        "front_phase_rad": PHASES, "front_error_v": 4e-4 - 6e-3 * numpy.cos(PHASES),
+        "front_peak_v": 0.6, "front_fclk_hz": FCLK, "front_common_v": COMMON})
 
 
 def test_blocks_give_parameters(tmp_path):
@@ -273,11 +352,13 @@ def test_blocks_give_parameters(tmp_path):
     assert parameters.trim_offset_v == pytest.approx(-0.012 + 16 * 0.83e-3)
     assert max(abs(e) for e in parameters.injection_error_v) < 1e-12
     assert parameters.settle_error_v[-1] == pytest.approx(-0.7e-6)
+    assert parameters.front_error_v[0] == pytest.approx(4e-4 - 6e-3)
+    assert parameters.front_peak_v == 0.6
     result = model.figures(parameters, COMMON, FCLK, seed=1)
     assert result["sndr_db"] == pytest.approx(10 * math.log10(0.18 / 9e-8), abs=0.3)
 
 
-@pytest.mark.parametrize("name", ["switch", "hold", "track", "sampling", "settling"])
+@pytest.mark.parametrize("name", ["switch", "hold", "track", "sampling", "settling", "front"])
 def test_missing_block_file_fails(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / f"{name}.txt").unlink()
