@@ -17,8 +17,13 @@ class SimulationError(RuntimeError):
 
 def run(deck, workdir, name):
     """Run deck in workdir on one thread, keep NAME.log, and return the output."""
-    with open(os.path.join(workdir, ".spiceinit"), "w") as stream:
+    # Runs may share workdir, so the file is replaced whole, never rewritten
+    # in place under another run's reader.
+    spiceinit = os.path.join(workdir, ".spiceinit")
+    partial = f"{spiceinit}.{name}"
+    with open(partial, "w") as stream:
         stream.write(SPICEINIT)
+    os.replace(partial, spiceinit)
     result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(workdir, f"{name}.log"), "w") as stream:

@@ -2,6 +2,7 @@
 # ============================================================================
 # bench/model.py   Block runs and sine record of the error model
 # ============================================================================
+import concurrent.futures
 import math
 import os
 import re
@@ -21,6 +22,7 @@ RAMP_S            = 1e-3
 TRANSFER_GRID_V   = numpy.linspace(-0.7, 0.7, 57)
 DEFAULT_SEED      = 1
 SETTLING_LEVELS   = 15
+BLOCK_WORKERS     = 3
 
 # Front block: the thd bench's sine, 64 samples at bin 31 from phase 20 deg,
 # two warm-up cycles, each sample taken at the clock's falling edge
@@ -414,15 +416,21 @@ def main():
             os.remove(os.path.join(workdir, name))
 
     try:
-        # blocks
-        levels, _ = switch_block(workdir, corner)
+        # blocks, each one ngspice run on one thread, run side by side: the
+        # sampling and front blocks take the OTA's input capacitance from
+        # the hold block
+        with concurrent.futures.ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+            switch = pool.submit(switch_block, workdir, corner)
+            settling = pool.submit(settling_block, workdir, corner)
+            hold_values, loop_figures = hold_block(workdir, corner)
+            c_ota = (hold_values["c_ota_p_f"] + hold_values["c_ota_n_f"]) / 2
+            sampling = pool.submit(sampling_block, workdir, corner, c_ota, fclk)
+            front = pool.submit(front_block, workdir, corner, c_ota, fclk, vicm)
+            levels, _ = switch.result()
+            for block in (settling, sampling, front):
+                block.result()
         if not levels[0] <= min(vicm, vcm) <= max(vicm, vcm) <= levels[-1]:
             raise BenchError(f"the switch levels {levels[0]} to {levels[-1]} V miss vicm or vcm")
-        hold_values, loop_figures = hold_block(workdir, corner)
-        c_ota = (hold_values["c_ota_p_f"] + hold_values["c_ota_n_f"]) / 2
-        sampling_block(workdir, corner, c_ota, fclk)
-        front_block(workdir, corner, c_ota, fclk, vicm)
-        settling_block(workdir, corner)
 
         # model
         parameters = model.parameters_from_blocks(workdir)
