@@ -268,13 +268,9 @@ off by its own configuration.
 
 Every row of the specification is listed below with its figure at tt and
 at the worst corner. The figures come from the clean-clone CI run of
-commit e6653ce on 2026-12-24 (``.ci/run``, whose ``make test`` runs
-``signoff run signoff/azot.toml``) for the function, power, settling,
-THD, loop, common-mode, model, offset and trim rows and the local-loop
-rows. The startup, clock and logic rows were met in that run, and the
-figures given for them are from the run of commit 17c11f9 on
-2026-12-23. The curves of sections 10 to 12 are drawn from the 17c11f9
-run by ``doc/plots.py`` and were not redrawn. The source column says
+commit 406b19b on 2026-12-24 (``.ci/run``, whose ``make test`` runs
+``signoff run signoff/azot.toml``), every row of this section. The curves
+of sections 10 to 12 are drawn from the same run by ``doc/plots.py``. The source column says
 where each figure comes from:
 
 - *macro*: the whole ``azot``, with the analog core and azot_ctrl as the
@@ -312,13 +308,13 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - macro
    * - settling: error 90 ns into hold after a full-scale step
      - at most 0.4 mV
-     - 0.0003 mV
+     - 0.0008 mV
      - 0.0019 mV
      - ss_cold
      - core
    * - settling_8msps (stretch): the same at 8 MS/s
      - at most 0.4 mV
-     - 0.0037 mV
+     - 0.0136 mV
      - 0.0507 mV
      - ss_hot
      - core
@@ -384,16 +380,16 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - model
    * - model_thd_tt
      - at most -62 dBc
-     - -132.7 dBc
+     - -123.0 dBc
      - 
      - 
      - model
    * - thd_agreement_db: model against transistors at tt
      - at most 2 dB
-     - 10.3 dB
+     - 0.66 dB
      - 
      - 
-     - model and core, **missed**
+     - model and core
    * - logic_bench: testbench failures
      - 0
      - 0
@@ -408,13 +404,13 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - RTL
    * - flow_setup_slow, flow_setup_fast: setup slack
      - at least 0 ns
-     - 77.50 ns (ss), 78.98 ns (ff)
+     - 77.33 ns (ss), 78.91 ns (ff)
      - 
      - 100 ns clock
      - routed block
    * - flow_hold_slow, flow_hold_fast: hold slack
      - at least 0 ns
-     - 0.203 ns (ss), 0.135 ns (ff)
+     - 0.338 ns (ss), 0.159 ns (ff)
      - 
      - 
      - routed block
@@ -426,15 +422,15 @@ The offset rows hold 16 fixed-seed mismatch samples at tt.
      - routed block
    * - stress: largest Vgs, Vgd or Vds of a 1.8 V device above vdd
      - at most 0 mV
-     - 102.4 mV
-     - 123.7 mV
+     - 102.6 mV
+     - 123.8 mV
      - ss_cold
      - core, **missed**
 
 The stress row is missed after three recorded attempts
 (``doc/failures.rst``, note 14). The excess sits at the clock generator's
 last feedback stages and the p2b driver at the p2 edge. The setup slack at
-the macro's own clocks is 97.5 ns at 125 ns and 157.5 ns at 200 ns (ss).
+the macro's own clocks is 97.3 ns at 125 ns and 157.3 ns at 200 ns (ss).
 
 The project adds rows of its own for cases that the specification's rows
 would not catch. They come from the same run.
@@ -450,9 +446,9 @@ would not catch. They come from the same run.
      - Source
    * - trim_bits: codes 1, 2, 4, 8 and 16 off the line through 0 and 31
      - at most 0.5 steps
-     - 0.0004
-     - 0.0007
-     - ff_hot
+     - 0.0002
+     - 0.0008
+     - ff_cold
      - macro
    * - startup_slow_ramp: bias cell after a 10 ms ramp
      - at most 2 us
@@ -462,8 +458,8 @@ would not catch. They come from the same run.
      - bias cell and OTA
    * - startup_release: bias cell released from zero current
      - at most 2 us
-     - 0.26 us
-     - 0.40 us
+     - 0.29 us
+     - 0.41 us
      - ss_cold
      - bias cell and OTA
    * - cm_track_phase_margin: common-mode loop in track
@@ -511,12 +507,12 @@ would not catch. They come from the same run.
    * - vcmx_overshoot: overshoot over the dip at the start of track
      - at most 0.2
      - 0.127
-     - 0.139
+     - 0.138
      - ss_hot
      - core
    * - vcmx_settle: back within 1 mV, 62.5 ns track at 8 MS/s
      - at most 62 ns
-     - 32.5 ns
+     - 32.6 ns
      - 48.6 ns
      - ss_cold
      - core
@@ -540,38 +536,38 @@ would not catch. They come from the same run.
      - model and core
    * - powerup: holds from supply up until every hold is valid
      - at most 32
-     - 14
-     - 17
+     - 11
+     - 13
      - ss_cold
      - core
    * - aperture: clk falling to top-plate switches off
      - 0.2 to 2 ns
      - 0.572 ns
-     - 0.421 ns
+     - 0.420 ns
      - ff_hot
      - core
    * - p1_after_p1e
      - 0.3 to 1.5 ns
-     - 0.799 ns
-     - 0.602 ns
+     - 0.798 ns
+     - 0.603 ns
      - ff_cold
      - core
    * - p2_after_p1
      - 0.5 to 2 ns
      - 1.061 ns
-     - 1.887 ns
+     - 1.886 ns
      - ss_cold
      - core
    * - p2_after_clk
      - at most 5 ns
      - 2.475 ns
-     - 3.878 ns
+     - 3.877 ns
      - ss_cold
      - core
    * - p1_after_p2
      - at least 0.5 ns
-     - 1.277 ns
-     - 0.775 ns
+     - 1.280 ns
+     - 0.771 ns
      - ff_hot
      - core
    * - thd_mismatch: 2 fixed-seed samples
@@ -589,31 +585,32 @@ would not catch. They come from the same run.
    * - trim_range_mismatch: 4 samples
      - at least 12 mV
      - 
-     - 12.87 mV
+     - 12.86 mV
      - sample 3
      - core
    * - trim_step_mismatch: 4 samples
      - 0.7 to 0.9 mV
      - 
-     - 0.8302 to 0.8304 mV
-     - samples 3 and 1
+     - 0.8298 to 0.8315 mV
+     - samples 4 and 1
      - core
    * - trim_bits_mismatch: 4 samples
      - at most 0.5 steps
      - 
-     - 0.0037
-     - sample 1
+     - 0.0029
+     - sample 3
      - core
 
 The THD figures are converged at tt (``doc/design_review.rst``,
 section 3). Over the corners the THD ranges from -130.8 dBc at ff_cold to
 -107.9 dBc at ss_cold. The worst of the eight crossing corners is
--98.6 dBc at ff_hot_low (``doc/crossings.rst``). The model comes within
-2.1 dB of the transistors at ss_cold, ff_cold and ff_hot, but gives
--132.7 dBc at tt, 10.3 dB under them, and 5.8 dB under them at ss_hot.
-At tt a 78 kHz sine gives -138.0 dBc on the transistors, so the term the
-model lacks is in the front end and grows with the input frequency
-(``signoff/pending``).
+-98.6 dBc at ff_hot_low (``doc/crossings.rst``). The ff_cold figure is
+floor-limited: it stands 5.5 dB above the power that the spectrum's floor
+alone puts in the harmonic bins (-136.3 dBc). The other corners stand
+18 to 29 dB above theirs. The model gives -123.0 dBc at tt, 0.66 dB from
+the transistors (goal ``thd_agreement_db``). In block runs of the same
+commit it gives -113.8 dBc at ss_hot, -108.3 dBc at ss_cold, -121.0 dBc
+at ff_hot and -136.2 dBc at ff_cold.
 
 9. Power
 --------
@@ -646,12 +643,12 @@ process, and ff_hot draws 1.75 times the tt power. The design budget is
 
 The trim procedure (``python3 -m azot.trim``) takes the offsets read at
 codes 4 and 27 at 27 C and 1.8 V, and returns the code. Over the 16
-mismatch samples of the offset rows, in the run of commit 17c11f9, the
-untrimmed offset at code 16 spans -4.32 to 9.18 mV (mean 0.44 mV, standard
-deviation 3.71 mV), read from the line through the two offsets that the
-procedure takes. The codes found there were 5, 10, 12 (three times), 13
-(twice), 17 (three times), 18, 19 (twice), 20 and 21 (twice). In the run of
-commit e6653ce every trimmed offset lies within -0.397 and 0.364 mV.
+mismatch samples of the offset rows, in the run of commit 406b19b, the
+untrimmed offset at code 16 spans -2.63 to 3.44 mV (mean 0.49 mV, sample
+standard deviation 1.99 mV), read from the line through the two offsets
+that the procedure takes. The codes found there were 12 (twice), 13 (three
+times), 14, 15 (twice), 16 (twice), 17 (twice), 18 (three times) and 19.
+Every trimmed offset lies within -0.397 and 0.364 mV.
 The DAC's step is 0.830 mV at tt and moves by less than 0.2 % over the
 corners.
 
@@ -684,7 +681,7 @@ sine is given as a breakdown.
 The hold block is the loop bench's network, with the real CMFB in its hold
 state and the real off switches. The noise is an estimate from ``.noise``,
 because ngspice has no periodic noise analysis. The table gives the block
-figures at tt from the run of commit e6653ce.
+figures at tt from the run of commit 406b19b.
 
 .. list-table::
    :header-rows: 1
@@ -707,8 +704,10 @@ figures at tt from the run of commit e6653ce.
      - 134 uV rms
    * - settling residue at the read instant over full scale, at most
      - 1.2 uV
-   * - THD of the switch, hold, injection and settling terms alone
-     - -134.6, -129.8, -137.8, -131.4 dBc
+   * - THD of the front, hold and settling terms alone
+     - -123.1, -129.8, -131.4 dBc
+   * - THD of the front end's static lag and DC injection alone
+     - -134.6, -137.8 dBc
 
 The OTA's gain is checked against the loop bench at mid-swing and at both
 swing ends. Its dominant pole lies near 5 kHz, so the static gain is
@@ -791,8 +790,8 @@ tt.
 
 The step bench holds -FS for two samples and then samples +FS into a hold
 stretched to 300 ns. The error against the end of that hold is read 90 ns
-into the hold. The plot is the tt run on the core from before the stretch
-was cut from 1 us, and it was not redrawn.
+into the hold. The plot is the tt run on the core in the run of commit
+406b19b.
 
 .. image:: settling.png
    :width: 60%
@@ -865,9 +864,6 @@ is not covered by CI, and why.
        gates by 1.0 mV and the booster reference by 5.2 mV over the hold
    * - device stress
      - missed after three attempts, listed in ``signoff/pending``
-   * - model THD against the transistors at tt
-     - 10.3 dB apart against 2 dB after two attempts, listed in
-       ``signoff/pending``
    * - random ratio of the capacitor array (stretch)
      - 0.127 % at 3 sigma against a 0.1 % budget, listed in
        ``signoff/pending``

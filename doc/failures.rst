@@ -360,8 +360,12 @@ the front end on the sine itself (``bench/model_front.spice``): the held
 record less the sine is the front end's error at each of 64 phases, read
 between them by trigonometric interpolation, and the hold stage's
 transfer and residue act on it as before. Lag and injection at DC stay as
-a breakdown. In block runs of this commit the model gives -122.9 dBc at
-tt, -113.8 dBc at ss_hot and -108.3 dBc at ss_cold.
+a breakdown. In the clean-clone CI run of 406b19b the model gives
+-123.0 dBc at tt, 0.66 dB from the transistors' -122.4 dBc, and block runs
+of the same commit give -113.8 dBc at ss_hot (transistors -113.5),
+-108.3 dBc at ss_cold (-107.9), -121.0 dBc at ff_hot (-118.5) and
+-136.2 dBc at ff_cold, where the transistors' -130.8 dBc stands only
+5.5 dB above what their spectrum's floor alone puts in the harmonic bins.
 
 28. The common-mode figure held the simulator's error
 -----------------------------------------------------

@@ -99,8 +99,8 @@ except `stress`, which is missed after three recorded attempts: a 1.8 V
 device in the clock generator sees up to 123.7 mV over vdd at ss_cold. The
 THD is -122.4 dBc at tt and -107.9 dBc at worst (ss_cold). The model's
 SNDR is 65.7 dB at worst (ff_hot) against 60 dB, with 179 uV rms of hold
-noise, but its THD at tt lies 10.3 dB from the transistors' against the
-2 dB goal. Every local loop of the hold stage has at least 78 deg of phase
+noise, and its THD at tt, -123.0 dBc, lies 0.66 dB from the
+transistors'. Every local loop of the hold stage has at least 78 deg of phase
 margin. Power is 1.76 mW at tt. Items not met or not built are listed in
 `signoff/pending`, which CI prints.
 
